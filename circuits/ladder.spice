@@ -1,6 +1,7 @@
 .subckt ladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm vss
 
 * leg drivers
+* abutted in one row under the array, driver slot i under the a-unit at position 3i + 1
 xdrv_t0 t0 dt0 vref vss leg_driver
 xdrv_t1 t1 dt1 vref vss leg_driver
 xdrv_t2 t2 dt2 vref vss leg_driver
@@ -26,6 +27,8 @@ xdrv_b5 b5 db5 vref vss leg_driver
 xdrv_term vss dterm vref vss leg_driver
 
 * segment legs, 2r each
+* every 2r leg is an a-unit at position 3i + 1 and a b-unit at 68 - 3i in a row of 70
+* units, so the leg is centred on the row, and its mid node is a track above the row
 xr_t0a dt0 mt0 vss sky130_fd_pr__res_high_po w=0.69 l=168
 xr_t0b mt0 s vss sky130_fd_pr__res_high_po w=0.69 l=168
 xr_t1a dt1 mt1 vss sky130_fd_pr__res_high_po w=0.69 l=168
@@ -83,9 +86,12 @@ xr_terma dterm mterm vss sky130_fd_pr__res_high_po w=0.69 l=168
 xr_termb mterm n0 vss sky130_fd_pr__res_high_po w=0.69 l=168
 
 * top node to s, which makes the binary section a 2r branch
+* it drops into the s bus below the row through the same stub as the segment b-units
 xr_top n5 s vss sky130_fd_pr__res_high_po w=0.69 l=168
 
 * feedback, 8 units in parallel
+* near both ends of the row, joined below the row on a collector that meets the s bus
+* at the centre of the row alone, where the ota input is taken
 xr_f0 s out vss sky130_fd_pr__res_high_po w=0.69 l=168
 xr_f1 s out vss sky130_fd_pr__res_high_po w=0.69 l=168
 xr_f2 s out vss sky130_fd_pr__res_high_po w=0.69 l=168
@@ -99,20 +105,8 @@ xr_f7 s out vss sky130_fd_pr__res_high_po w=0.69 l=168
 xdiv vref vcm vss vcm_divider
 
 * dummies
-* the array has 4 rows of 17 active units, each row closed by a dummy at both ends
-xr_dummy_row0_left vss vss vss sky130_fd_pr__res_high_po w=0.69 l=168
-xr_dummy_row0_right vss vss vss sky130_fd_pr__res_high_po w=0.69 l=168
-xr_dummy_row1_left vss vss vss sky130_fd_pr__res_high_po w=0.69 l=168
-xr_dummy_row1_right vss vss vss sky130_fd_pr__res_high_po w=0.69 l=168
-xr_dummy_row2_left vss vss vss sky130_fd_pr__res_high_po w=0.69 l=168
-xr_dummy_row2_right vss vss vss sky130_fd_pr__res_high_po w=0.69 l=168
-xr_dummy_row3_left vss vss vss sky130_fd_pr__res_high_po w=0.69 l=168
-xr_dummy_row3_right vss vss vss sky130_fd_pr__res_high_po w=0.69 l=168
-
-* wire loads
-* estimate, summing node routed across the array to the ota
-c_wire_s s vss 50f
-* estimate, divider tap routed to the ota input
-c_wire_vcm vcm vss 30f
+* one row of 70 units, closed by a dummy at both ends
+xr_dummy_left vss vss vss sky130_fd_pr__res_high_po w=0.69 l=168
+xr_dummy_right vss vss vss sky130_fd_pr__res_high_po w=0.69 l=168
 
 .ends
