@@ -4,27 +4,28 @@ LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := $(HD)/spice/sky130_fd_sc_hd.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
+PYTHON_EXE ?= python3
 
 # abc writes its scratch files under TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all main test unit signoff crossings netlist clean-netlist clean
+.PHONY: all main test unit signoff crossings drivers netlist layout layout-png clean-netlist clean
 
-all: netlist
+all: netlist layout
 
 # function bench at typical, plotted
-main: netlist
+main: netlist layout
 	signoff sim signoff/dac.toml function --corner tt -j 1 --out build/main
 	python3 benches/plot_function.py build/main/spec/function/tt build/function_tt.png
 	@echo "plot: build/function_tt.png"
 
-test: netlist unit signoff
+test: netlist layout unit signoff
 
 unit:
 	python3 -m unittest discover -s tests -v
 
 # signoff exits 0 on PASS and OPEN (everything that fails is pending), 1 on FAIL
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
@@ -35,7 +36,7 @@ signoff: netlist
 CROSSINGS := fs_hot sf_hot ss_high_supply ff_low_supply ff_res_high ss_res_low
 CROSSING_BENCHES := loop step startup linearity function
 
-crossings: netlist
+crossings: netlist layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -45,6 +46,37 @@ crossings: netlist
 			echo "run failed: $$0 $$1" >> build/crossings/failed.txt'
 	@grep -h "^row \|^linearity " build/crossings/*.log | tee build/crossings/rows.txt
 	@if [ -s build/crossings/failed.txt ]; then cat build/crossings/failed.txt; exit 1; fi
+
+# leg driver resistance at the five corners of the lock, outside CI
+# the bench has no row, so signoff run leaves it out
+DRIVER_CORNERS := tt ss_cold ss_hot ff_cold sf_cold
+
+drivers:
+	rm -rf build/drivers
+	mkdir -p build/drivers
+	@for corner in $(DRIVER_CORNERS); do \
+		signoff sim signoff/dac.toml driver --corner $$corner -j 1 --out build/drivers/$$corner \
+			> build/drivers/$$corner.log 2>&1 || { cat build/drivers/$$corner.log; exit 1; }; \
+	done
+	@awk -f benches/driver_table.awk $(foreach corner,$(DRIVER_CORNERS),build/drivers/$(corner).log) \
+		> build/drivers/table.md
+	@cat build/drivers/table.md
+
+# ladder layout, drawn by batch magic from the kit's device generators
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ladder.gds
+
+build/layout/ladder.gds: layout/ladder.tcl layout/leg_driver.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ladder.tcl > ladder.log 2>&1 || \
+		{ tail -n 30 ladder.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# layout picture for the documents, through a python with the klayout module
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ladder.gds doc/ladder_layout.png
 
 # decoder netlist
 

@@ -1,6 +1,5 @@
 whole dac with its register, 64 codes at 1 MS/s
 
-.include $ROOT/circuits/ladder.spice
 .include $ROOT/circuits/dac.spice
 
 * supplies
@@ -45,6 +44,13 @@ xcload out 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * trapezoidal ringing on the kit flip-flops' storage nodes, which carry no
 * parasitic capacitance, can flip a closed latch while its data input changes
 .option method=gear
+
+* with the extracted ladder a closed dfstp_1 still followed its data input 20 ns after the
+* falling edge at the default reltol of 1e-3, so the tolerance is tightened tenfold
+.options reltol=1e-4
+
+* the extracted ladder has thousands of rc pieces, which klu solves faster
+.options klu
 
 .control
 set num_threads=1

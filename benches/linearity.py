@@ -13,8 +13,8 @@ DATA_FILE = "linearity.txt"
 def load_sweep(path):
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
-    if not lines or lines[0] != ["v-sweep", "v(out)"]:
-        raise ValueError(f"{path}: expected a 'v-sweep v(out)' header")
+    if not lines or lines[0] != ["code", "out"]:
+        raise ValueError(f"{path}: expected a 'code out' header")
     rows = lines[1:]
     if any(len(row) != 2 for row in rows):
         raise ValueError(f"{path}: every row must hold a code and a voltage")
@@ -45,6 +45,7 @@ def linearity(volts, vref):
     return {
         "dnl_min_lsb": dnl.min(),
         "dnl_max_lsb": dnl.max(),
+        "dnl_abs_max_lsb": max(-dnl.min(), dnl.max()),
         "dnl_min_code": int(np.argmin(dnl)) + 1,
         "dnl_max_code": int(np.argmax(dnl)) + 1,
         "inl_min_lsb": inl.min(),

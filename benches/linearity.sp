@@ -1,6 +1,9 @@
 * static linearity of the dac over all 1024 codes
 
-.include $ROOT/circuits/ladder.spice
+* the ota and bias schematics serve the ladder's own configuration, where they are no cells.
+* Where they are cells, signoff drops these copies for its own.
+.include $ROOT/circuits/ota.spice
+.include $ROOT/circuits/bias.spice
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -8,7 +11,7 @@ vreference vref_source 0 {vref}
 rreference vref_source vref 10
 
 * code stimulus
-* the register outputs are derived from one swept code source, which keeps the whole sweep in one dc analysis
+* the register outputs are derived from one code source, which the control block steps
 vcode code 0 0
 bt0 t0_source 0 v = (floor((v(code) + 0.5) / 64) > 0) ? {vdd} : 0
 bt1 t1_source 0 v = (floor((v(code) + 0.5) / 64) > 1) ? {vdd} : 0
@@ -61,13 +64,37 @@ xota vcm s out ibias vdd 0 ota
 xbias ibias vdd 0 bias
 cload out 0 10p
 
+* operating point of every code
+* in hspice compatibility mode a dc sweep starts newton again at every code, and with the ota
+* and its bias that often failed and fell back to gmin stepping, seconds a code on the
+* extracted ladder. Each code is therefore its own operating point from these nodesets,
+* which converges in about 15 iterations.
+.nodeset v(ibias)=0.60 v(xbias.nref)=0.73 v(xbias.pref)=0.63 v(xota.first)=0.79
++ v(xota.mirror)=0.75 v(xota.tail)=0.22 v(s)=0.70 v(vcm)=0.70
+.options klu reltol=1e-4
+
 .control
 set num_threads=1
 save v(out)
-dc vcode 0 1023 1
+
+let sweep_out = vector(1024)
+let code = 0
+while code < 1024
+  alter @vcode[dc] = $&code
+  op
+  let sweep_out[code] = v(out)
+  destroy
+  let code = code + 1
+end
+
+* one table, code and output
+setplot new
+let code = vector(1024)
+let out = const.sweep_out
+setscale code
 set wr_vecnames
 set wr_singlescale
-wrdata linearity.txt v(out)
+wrdata linearity.txt out
 .endc
 
 .end

@@ -62,7 +62,8 @@ xc_load out 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 vinj out oa dc 0 ac 1
 iinj 0 oa dc 0 ac 0
 
-.include $ROOT/circuits/ladder.spice
+* the extracted ladder has thousands of rc pieces, which klu solves faster
+.options klu
 
 .control
 set num_threads=1

@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import function  # noqa: E402
+from wavetable import BenchDataError, read_table  # noqa: E402
 
 
 def main(argv):
@@ -20,9 +21,9 @@ def main(argv):
         raise SystemExit(__doc__)
     folder, png = Path(argv[1]), argv[2]
     try:
-        table = function.read_table(folder / "function.txt", function.COLUMNS)
+        table = read_table(folder / "function.txt", function.COLUMNS)
         result = function.analyse(table)
-    except function.BenchDataError as error:
+    except BenchDataError as error:
         raise SystemExit(f"plot_function.py: {error}")
 
     figure, (wave, errors) = plt.subplots(2, 1, figsize=(9, 7))

@@ -1,6 +1,5 @@
 dac start-up from a supply ramp, reset held through the ramp
 
-.include $ROOT/circuits/ladder.spice
 .include $ROOT/circuits/dac.spice
 
 * supplies, ramped together over 5 us
@@ -38,6 +37,9 @@ xcload out 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * trapezoidal ringing on the kit flip-flops' storage nodes, which carry no
 * parasitic capacitance, can flip a closed latch while its data input changes
 .option method=gear
+
+* the extracted ladder has thousands of rc pieces, which klu solves faster
+.options klu
 
 .control
 set num_threads=1

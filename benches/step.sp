@@ -37,10 +37,11 @@ xota vcm s out ibias vdd_ota 0 ota
 xbias ibias vdd_bias 0 bias
 xc_load out 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-.include $ROOT/circuits/ladder.spice
-
 * settling to 0.5 lsb needs a tighter tolerance than the default
 .options reltol=1e-5 vntol=1e-7
+
+* the extracted ladder has thousands of rc pieces, which klu solves faster
+.options klu
 
 .control
 set num_threads=1

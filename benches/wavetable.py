@@ -7,7 +7,7 @@ class BenchDataError(Exception):
     pass
 
 
-def read_table(path, columns):
+def read_table(path, columns, scale="time"):
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -22,12 +22,12 @@ def read_table(path, columns):
     if not np.all(np.isfinite(data)):
         raise BenchDataError(f"{path}: values that are not numbers")
     table = {name: data[:, header.index(name)] for name in columns}
-    if np.any(np.diff(table["time"]) <= 0):
-        raise BenchDataError(f"{path}: time does not increase")
+    if np.any(np.diff(table[scale]) <= 0):
+        raise BenchDataError(f"{path}: {scale} does not increase")
     return table
 
 
-def load_bench_table(argv, data_file, columns, usage):
+def load_bench_table(argv, data_file, columns, usage, scale="time"):
     """The bench's table from the file named in argv, else from $SIGNOFF_DIR/data_file.
 
     Raises BenchDataError when the file is missing or garbled.
@@ -40,4 +40,4 @@ def load_bench_table(argv, data_file, columns, usage):
         path = os.path.join(os.environ["SIGNOFF_DIR"], data_file)
     else:
         raise BenchDataError("no data file and no SIGNOFF_DIR")
-    return read_table(path, columns)
+    return read_table(path, columns, scale)

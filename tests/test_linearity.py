@@ -27,7 +27,7 @@ def ramp_from_dnl(dnl_at, top=1.4):
     return top - np.concatenate(([0.0], np.cumsum(steps)))
 
 
-def write_sweep(folder, volts, codes=None, header="v-sweep v(out)"):
+def write_sweep(folder, volts, codes=None, header="code out"):
     codes = np.arange(len(volts)) if codes is None else codes
     path = Path(folder) / "linearity.txt"
     with open(path, "w") as handle:
@@ -115,6 +115,14 @@ class StepErrors(unittest.TestCase):
         self.assertAlmostEqual(figures["inl_max_lsb"], 0.0, places=9)
         self.assertAlmostEqual(figures["inl_min_lsb"], -0.6, places=9)
 
+    def test_largest_magnitude_either_sign_either_order(self):
+        cases = [{200: -0.6, 800: 0.3}, {200: 0.3, 800: -0.6},
+                 {200: -0.3, 800: 0.6}, {200: 0.6, 800: -0.3}]
+        for dnl_at in cases:
+            with self.subTest(dnl_at=dnl_at):
+                figures = linearity.linearity(ramp_from_dnl(dnl_at), 1.0)
+                self.assertAlmostEqual(figures["dnl_abs_max_lsb"], 0.6, delta=5e-4)
+
     def test_rising_output_fails(self):
         with self.assertRaises(ValueError):
             linearity.linearity(ramp_from_dnl({})[::-1], 1.0)
@@ -140,6 +148,22 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(figures["dnl_max_lsb"], 0.25, places=3)
         self.assertEqual(figures["dnl_max_code"], 512)
         self.assertAlmostEqual(figures["lsb_mv"], 0.9768, places=3)
+
+    def test_largest_magnitude_printed(self):
+        for dnl_at in ({300: -0.6, 600: 0.3}, {300: 0.6, 600: -0.3}):
+            write_sweep(self.folder.name, ramp_from_dnl(dnl_at))
+            result = run_script(self.folder.name)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertAlmostEqual(parse_figures(result.stdout)["dnl_abs_max_lsb"], 0.6, delta=5e-4)
+
+    def test_garbled_file_prints_no_magnitude(self):
+        path = write_sweep(self.folder.name, ramp_from_dnl({300: -0.6}))
+        text = path.read_text().splitlines()
+        text[700] = " 6.99e+02"
+        path.write_text("\n".join(text) + "\n")
+        result = run_script(self.folder.name)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("dnl_abs_max_lsb", result.stdout)
 
     def test_wrong_number_of_codes(self):
         write_sweep(self.folder.name, ramp_from_dnl({})[:-1])
@@ -168,7 +192,7 @@ class Files(unittest.TestCase):
         self.assertEqual(result.stdout, "")
 
     def test_wrong_header(self):
-        write_sweep(self.folder.name, ramp_from_dnl({}), header="v-sweep v(s)")
+        write_sweep(self.folder.name, ramp_from_dnl({}), header="code s")
         self.assertNotEqual(run_script(self.folder.name).returncode, 0)
 
     def test_missing_vref(self):
