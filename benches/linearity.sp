@@ -67,15 +67,19 @@ cload out 0 10p
 * operating point of every code
 * in hspice compatibility mode a dc sweep starts newton again at every code, and with the ota
 * and its bias that often failed and fell back to gmin stepping, seconds a code on the
-* extracted ladder. Each code is therefore its own operating point from these nodesets,
-* which converges in about 15 iterations.
-.nodeset v(ibias)=0.60 v(xbias.nref)=0.73 v(xbias.pref)=0.63 v(xota.first)=0.79
-+ v(xota.mirror)=0.75 v(xota.tail)=0.22 v(s)=0.70 v(vcm)=0.70
+* extracted ladder. Each code is therefore an operating point of its own, started from
+* nodesets that follow the solution every 32 codes, which takes about 6 iterations a code.
+.param start_ibias=0.6 start_nref=0.7 start_pref=0.6 start_first=0.8 start_mirror=0.75
+.param start_tail=0.2 start_s=0.7 start_vcm=0.7 start_out=1.4
+.nodeset v(ibias)={start_ibias} v(xbias.nref)={start_nref} v(xbias.pref)={start_pref}
++ v(xota.first)={start_first} v(xota.mirror)={start_mirror} v(xota.tail)={start_tail}
++ v(s)={start_s} v(vcm)={start_vcm} v(out)={start_out}
 .options klu reltol=1e-4
 
 .control
 set num_threads=1
-save v(out)
+save v(out) v(ibias) v(xbias.nref) v(xbias.pref) v(xota.first) v(xota.mirror) v(xota.tail)
+save v(s) v(vcm)
 
 let sweep_out = vector(1024)
 let code = 0
@@ -83,6 +87,30 @@ while code < 1024
   alter @vcode[dc] = $&code
   op
   let sweep_out[code] = v(out)
+
+  * nodesets moved to this solution
+  if code % 32 = 0
+    let start = v(ibias)
+    alterparam start_ibias = $&start
+    let start = v(xbias.nref)
+    alterparam start_nref = $&start
+    let start = v(xbias.pref)
+    alterparam start_pref = $&start
+    let start = v(xota.first)
+    alterparam start_first = $&start
+    let start = v(xota.mirror)
+    alterparam start_mirror = $&start
+    let start = v(xota.tail)
+    alterparam start_tail = $&start
+    let start = v(s)
+    alterparam start_s = $&start
+    let start = v(vcm)
+    alterparam start_vcm = $&start
+    let start = v(out)
+    alterparam start_out = $&start
+    reset
+  end
+
   destroy
   let code = code + 1
 end
