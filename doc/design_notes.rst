@@ -2,10 +2,10 @@ Design notes
 ============
 
 Each design failure met while the blocks were built, with its cause and fix,
-and each attempt at a limit that is still missed. Every figure is from the
-schematic. The OTA and bias figures are from the loop bench and block
-simulations at tt while those blocks were built, and the later sections name
-their runs.
+and each attempt at a limit that is still missed. The figures of the first
+sections are from the schematic. The OTA and bias figures are from the loop
+bench and block simulations at tt while those blocks were built, and the later
+sections name their runs.
 
 OTA and bias
 ------------
@@ -62,6 +62,109 @@ One code read 64 LSB high in the function bench
    closed latch flipped. The function and startup decks now set
    ``.option method=gear``, and the function bench then reads every code
    right.
+
+Layout of the ladder
+--------------------
+
+Pull-up 6.5 % weaker than the pull-down after folding
+   The output pfet of the leg driver had 30 fingers of 1.1 µm, which do not
+   fit the driver's 6 µm column under the array. Redrawn as six fingers of
+   5.5 µm with the same 33 µm, it pulled up with 421.5 Ω against 395.7 Ω
+   pulling down at tt (ngspice at the leg's working point, schematic with
+   the drawn diffusion). Narrow fingers carry more current per micrometre in
+   this kit, so the wide fingers lost that gain. The pfet is now six fingers of
+   5.85 µm (35.1 µm), which gives 397.1 Ω up and 397.3 Ω down at tt.
+
+Output shorted to vref in the wider driver
+   The longer pfet fingers brought their drain straps into the vref rail,
+   and LVS of the driver reported out and vref shorted. The cell was raised
+   from 13.50 to 13.85 µm, and LVS then matched its schematic.
+
+Stale layout after a failed script
+   Batch Magic stops at its prompt when a Tcl command fails, and the last
+   run's GDS would still satisfy the Makefile. layout/ladder.tcl deletes the
+   old ladder.gds first and exits with a nonzero status on any error.
+
+Every code of the linearity sweep fell back to gmin stepping
+   On the extracted ladder the first linearity run at tt took about 5 s a
+   code, about 1.5 hours a sweep, and every code needed dynamic gmin
+   stepping. signoff runs ngspice in HSPICE compatibility mode, and in that
+   mode each point of a DC sweep takes as many Newton iterations as a fresh
+   operating point (6 a point against 2 for two nfets and two resistors).
+   The OTA with its bias needs about 250 from nothing, above the sweep's
+   limit of 50. The schematic ladder did the same, but its points were cheap.
+   Removing the extraction's very large resistors (up to 2.3 TΩ inside the
+   drivers' rail pieces) changed nothing, and neither did KLU, pivrel,
+   gmin, itl2 up to 1000 or noopiter alone. Three attempts followed:
+
+   1. Nodesets at tt values on the bias and OTA nodes and on s and vcm, with
+      KLU: 74 s a sweep at tt with no gmin step, but at ss_hot one mismatch
+      sample still stepped at 415 codes.
+   2. The sweep in blocks of 64 codes, each block's nodesets moved by
+      alterparam and reset to the operating point of its first code: the
+      codes above 960 of that sample still failed, even with v(out) and the
+      compensation node added.
+   3. One operating point a code (alter and op in a loop) from the fixed
+      nodesets: 15 iterations a code and no gmin step at those codes, 2.4
+      minutes a sweep at tt. In the first CI run on a clean clone every
+      code at ss_cold still stepped, about 17 minutes a sweep, and the run
+      was stopped.
+
+   The linearity deck now runs one operating point a code, with nodesets on
+   those nodes and on out that follow the solution every 32 codes
+   (alterparam and reset, which keep the sample's mismatch), KLU and
+   reltol = 1e-4. A sweep then takes about 2.1 to 2.4 minutes at ss_cold,
+   ss_hot and tt with at most one gmin step (the first code). On the ss_hot
+   sample above its DNL agrees with the gmin-stepped DC sweep within
+   0.0001 LSB, and its outputs within 11 µV.
+
+Function bench read one code 64 LSB high on the extracted ladder
+   At tt the dfstp_1 flip-flop of t5 followed its data input 20 ns after the
+   falling clock edge, and code 455 read 63.8 LSB high. The run with the
+   schematic ladder, and the same run with the extracted ladder once the
+   tolerance was tightened, read every code right, so the failure is
+   numerical, as in the note on the whole DAC. The kit's cell netlists carry
+   no junction areas, so a storage node holds less charge than ngspice's
+   default charge tolerance of 10 fC. Both ``.options reltol=1e-4`` (12
+   minutes at tt) and ``chgtol=1e-16`` (about twice as long) gave 0 codes
+   wrong. The function deck sets the first, and the four other corners of
+   the lock then read every code right (``signoff sim`` on the extracted
+   ladder, worst 0.251 LSB at ff_cold).
+
+Pull-up and pull-down matched at tt only
+   ``make drivers`` gives a ratio of pull-up to pull-down resistance of 1.00
+   at tt, 1.55 at ss_cold, 0.70 at ss_hot, 1.19 at ff_cold and 2.79 at
+   sf_cold, where the pull-up reaches 911 Ω. The output pfet is a
+   standard-threshold device with only 1.0 V of gate drive, so its
+   threshold's spread over process and temperature dominates. A driver-only
+   operating point in ngspice with a low-threshold pfet
+   (sky130_fd_pr__pfet_01v8_lvt, W = 24 µm, L = 0.35 µm, 407 Ω at tt) gave
+   ratios of 0.95 to 1.07 at tt, ss_cold, ss_hot and ff_cold and 1.57 at
+   sf_cold, the skewed corner that slows the pfet alone. That change is not drawn yet, and the property stays listed in
+   signoff/pending.
+
+Gradient across the array
+   The units of each 2R leg sit at positions q and 69 − q of the row of 70,
+   so each leg's centroid is at the centre of the array, and so are Rf's.
+   The divider's sides are at −3 µm (upper, 7 units) and +7 µm (lower, 3
+   units). The six single units of the binary section are at ±3, ±9 and
+   ±15 µm. A hand-written nodal calculation of the ideal network (drivers
+   and amplifier ideal, no simulation) with a linear sheet-resistance
+   gradient of 1 % per mm along the row gives −0.0009 LSB at every segment
+   boundary, from the binary section's single units alone, and an end-point
+   INL within ±0.001 LSB. The same gradient with each leg's two units side by
+   side would give up to 0.040 LSB at the worst boundary (code 832) and
+   0.077 LSB of INL. The gradient moves vcm by about 0.05 mV.
+
+Wire resistance of the drawn ladder
+   The extraction of ``signoff run signoff/ladder.toml --only drc,lvs,pex``
+   puts 110 to 135 Ω of wiring in series with each segment leg (a spread of
+   26 Ω on 159 kΩ, 0.01 LSB at a segment boundary), 74 to 84 Ω with each
+   binary leg, 12 to 13 Ω between the vref port and each driver, 22 to 23 Ω
+   between the vss port and each driver, and about 0.8 Ω along the s bus.
+   About 20 Ω of each pad is its poly contact, the same on every unit, which
+   the model's head resistance may already hold. Being common to every
+   unit, it moves the gain and not the DNL.
 
 Crossings
 ---------

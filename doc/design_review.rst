@@ -110,8 +110,12 @@ Second review
      - The ladder's own configuration will run linearity with the extracted
        ladder, wire resistance included, and the schematic OTA, under the DNL
        limits at all five corners with 20 seeds. DNL stays pending until then.
-     - signoff/pending key ladder_extracted_dnl
-     - Not built yet. The schematic figures above do not close the DNL rows.
+     - rows dnl_low and dnl_high in dac.toml, row dnl in ladder.toml
+     - The ladder is drawn and extracted with wire resistance in both
+       configurations. 100 sweeps on that extraction (20 seeds at each of the
+       five corners) gave −0.512 to +0.194 LSB in the CI run of commit
+       ebb5825. The wiring in series with each segment leg is 110 to 135 Ω
+       of metal.
    * - S2
      - No planned run had ff devices at 1.62 V and 85 °C, where the OTA could
        lose gain with 0.22 V across the output pfet at 1.4 V out. The
@@ -123,3 +127,63 @@ Second review
      - No row missed. Phase margin 63.6° at ff_low_supply and 63.1° at
        ss_res_low (code 1023), open-loop gain down to 68.2 dB. Figures in the
        design notes.
+
+Review of the layout, model and logic plan
+------------------------------------------
+
+The plan's sections on the drawn ladder, the model, the decoder's bench and
+flow and the planted faults were read against the specification, the locked
+limits, the built circuits and signoff's help, without simulation. The
+results of L1, L4 and L5 are from the CI run named in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 16 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - L1
+     - Only the ladder's configuration extracted wire resistance, and its
+       row uses nominal devices, so the mismatch sweeps that hold dnl_low and
+       dnl_high would have run on a capacitance-only extraction.
+     - serious
+     - The ladder takes parasitics = "rc" in dac.toml too.
+     - rows dnl_low and dnl_high in dac.toml, 20 seeds at five corners
+     - Met. 100 sweeps on the rc extraction: DNL −0.512 LSB (sf_cold) to +0.194 LSB (ss_hot), CI run of commit ebb5825.
+   * - L2
+     - A tail at a tenth of its width crashes the step bench instead of
+       failing a row, and moves no figure of the model.
+     - serious
+     - The second circuit fault exchanges bits 4 and 5 at the ladder's
+       instance in dac.spice and must fail model_agreement.
+     - fault entry with fails = "spec:model_agreement"
+     - Not built yet (signoff/pending key fault_bits_swapped).
+   * - L3
+     - A DC analysis never clocks the register, so a DC comparison of model
+       and DAC reads the reset code.
+     - serious
+     - The model's transistor side is a clocked transient at 1 MS/s over
+       the 64 codes, sampled at the end of each update.
+     - row model_agreement at five corners
+     - Not built yet (signoff/pending keys model and
+       dac:spec:model_agreement).
+   * - L4
+     - Listing the drawn ladder in place of leg_driver and vcm_divider
+       leaves LVS and extraction without those subcircuits.
+     - serious
+     - leg_driver and vcm_divider stay schematic cells beside the drawn
+       ladder in both configurations.
+     - ladder.toml lvs and pex, every dac.toml bench on the extracted ladder
+     - LVS matched (``signoff run signoff/ladder.toml --only drc,lvs,pex``), and every dac.toml bench ran on the extracted ladder in the CI run.
+   * - L5
+     - The ladder's locked row reads linearity.dnl_abs_max_lsb, which the
+       script did not print.
+     - serious
+     - linearity.py prints dnl_abs_max_lsb, with tests of −0.6/+0.3 and
+       −0.3/+0.6 in both orders and a garbled sweep.
+     - ladder.toml row dnl, tests/test_linearity.py
+     - Printed. 0.166 LSB at tt with nominal devices (``signoff sim signoff/ladder.toml linearity --corner tt``); the tests pass.
