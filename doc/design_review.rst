@@ -186,4 +186,4 @@ results of L1, L4 and L5 are from the CI run named in the README's results.
      - linearity.py prints dnl_abs_max_lsb, with tests of −0.6/+0.3 and
        −0.3/+0.6 in both orders and a garbled sweep.
      - ladder.toml row dnl, tests/test_linearity.py
-     - Printed. 0.166 LSB at tt with nominal devices (``signoff sim signoff/ladder.toml linearity --corner tt``); the tests pass.
+     - Printed. 0.161 to 0.189 LSB over the five corners with nominal devices (CI run of commit ebb5825, signoff/ladder.toml SIGNOFF PASS); the tests pass.

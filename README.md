@@ -82,7 +82,11 @@ gate netlists. The linearity rows are from the CI run of 25 December 2026 on a
 clean clone of commit ebb5825 (`.ci/run` with an empty HOME, which calls
 `make test` and so `signoff run` on both configurations): 20 fixed seeds at
 each of the five corners of the locked limits (tt, ss_cold, ss_hot, ff_cold,
-sf_cold), 100 sweeps. The other rows name their runs.
+sf_cold), 100 sweeps. The same run gave every other row below: SIGNOFF OPEN
+for signoff/dac.toml (11 of 17 items met, the six open ones the model and
+decoder rows in signoff/pending, the planted OTA fault caught) and SIGNOFF
+PASS for signoff/ladder.toml (DRC, LVS, extraction, the dnl row at five
+corners, the planted layout fault caught), in 44 minutes on 8 cores.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
@@ -90,21 +94,18 @@ sf_cold), 100 sweeps. The other rows name their runs.
 | end-point INL | ±1.5 LSB | −0.327 / +0.515 LSB | sf_cold / ff_cold, mismatch | extracted ladder, CI run | met |
 | end-point INL, stretch | ±0.75 LSB | −0.327 / +0.515 LSB | sf_cold / ff_cold, mismatch | extracted ladder, CI run | met |
 | midscale offset | ±8 mV | −4.15 / +3.05 mV | ss_hot / sf_cold, mismatch | extracted ladder, CI run | met |
-| ladder DNL, nominal devices | 0.8 LSB | 0.166 LSB | tt | extracted ladder, `signoff sim signoff/ladder.toml linearity --corner tt` | met at tt |
+| ladder DNL magnitude, nominal devices | ≤ 0.8 LSB | 0.189 LSB | sf_cold | extracted ladder, CI run (signoff/ladder.toml) | met |
 | full-scale settling to 0.5 LSB | ≤ 800 ns | 497 ns (falling) | ss_hot | extracted ladder, CI run | met |
 | phase margin, codes 0, 512, 1023 | ≥ 55° | 66.3° | ff_cold, code 1023 | extracted ladder, CI run | met |
 | start-up after the supply ramp | ≤ 20 µs | 0.208 µs | ss_hot | extracted ladder, CI run | met |
-| function at typical | 0 codes wrong | 0 (worst 0.234 LSB) | tt | extracted ladder, `signoff sim signoff/dac.toml function --corner tt` | met |
-| function at every corner | 0 codes wrong | 0 (worst 0.251 LSB) | all five | extracted ladder, `signoff sim` at the four other corners | met |
-| power, VDD plus VREF, 1 MHz | ≤ 0.8 mW | 0.452 mW | tt | extracted ladder, the same function run | met |
+| function at typical | 0 codes wrong | 0 (worst 0.234 LSB) | tt | extracted ladder, CI run | met |
+| function at every corner | 0 codes wrong | 0 (worst 0.251 LSB) | all five | extracted ladder, CI run | met |
+| power, VDD plus VREF, 1 MHz | ≤ 0.8 mW | 0.452 mW | tt | extracted ladder, CI run | met |
 | model against transistors | ≤ 1 LSB | not built | | | pending |
 | SFDR, stretch | ≥ 66 dBc | not built | | | pending |
 | decoder bench, reset, slack, routing | 0 failures, slack ≥ 0 | not built | | | pending |
 
-Per corner, settling, margin and start-up from the CI run, power from the
-function runs named above (`signoff sim signoff/dac.toml function`, with the
-function deck of commit ebb5825; the CI run of that commit was still in its
-function benches when this table was written):
+Per corner, from the same run:
 
 | corner | settling rise / fall (ns) | phase margin at 0 / 512 / 1023 (°) | unity gain (MHz) | start-up (µs) | power (mW) |
 |---|---|---|---|---|---|
