@@ -74,7 +74,9 @@ cload out 0 10p
 .nodeset v(ibias)={start_ibias} v(xbias.nref)={start_nref} v(xbias.pref)={start_pref}
 + v(xota.first)={start_first} v(xota.mirror)={start_mirror} v(xota.tail)={start_tail}
 + v(s)={start_s} v(vcm)={start_vcm} v(out)={start_out}
-.options klu reltol=1e-4
+* klu, with 10 tohm from every node to ground: without the shunt, klu's newton steps took
+* about 240 iterations a code with the low-threshold driver pfets (14 with sparse 1.3)
+.options klu reltol=1e-4 rshunt=1e13
 
 .control
 set num_threads=1

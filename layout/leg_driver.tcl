@@ -17,15 +17,15 @@ proc leg_driver_clear {name} {
     select clear
 }
 
-# every finger is contacted on the side facing the other row. The pitch is stretched
-# to 0.54 um (min_effl 0.25) so that one row of poly contacts clears poly and li
-# spacing, instead of the generator's alternating rows at l = 0.15.
-proc leg_driver_device {name type x y params} {
+# every finger is contacted on the side facing the other row. At l = 0.15 the pitch is
+# stretched to 0.54 um (min_effl 0.25) so that one row of poly contacts clears poly and li
+# spacing, instead of the generator's alternating rows.
+proc leg_driver_device {name device x y params} {
     leg_driver_clear $name
     box values 0 0 0 0
-    set defaults [sky130::sky130_fd_pr__${type}_01v8_defaults]
+    set defaults [sky130::sky130_fd_pr__${device}_defaults]
     set fixed {l 0.15 guard 0 min_allc 0 min_effl 0.25}
-    sky130::sky130_fd_pr__${type}_01v8_draw [dict merge $defaults $fixed $params]
+    sky130::sky130_fd_pr__${device}_draw [dict merge $defaults $fixed $params]
     save $name
 
     load leg_driver -silent
@@ -46,10 +46,10 @@ proc leg_driver_draw {} {
     leg_driver_clear leg_driver
 
     # devices, drains on the odd contacts
-    leg_driver_device leg_driver_pre_n nfet 0.865 3.40 {w 1 nf 1 topc 1 botc 0}
-    leg_driver_device leg_driver_out_n nfet 3.295 3.15 {w 1.5 nf 4 topc 1 botc 0}
-    leg_driver_device leg_driver_pre_p pfet 1.085 6.60 {w 2 nf 2 topc 0 botc 1}
-    leg_driver_device leg_driver_out_p pfet 3.835 8.525 {w 5.85 nf 6 topc 0 botc 1}
+    leg_driver_device leg_driver_pre_n nfet_01v8 0.865 3.40 {w 1 nf 1 topc 1 botc 0}
+    leg_driver_device leg_driver_out_n nfet_01v8 3.295 3.15 {w 1.5 nf 4 topc 1 botc 0}
+    leg_driver_device leg_driver_pre_p pfet_01v8 1.085 6.60 {w 2 nf 2 topc 0 botc 1}
+    leg_driver_device leg_driver_out_p pfet_01v8_lvt 3.495 8.525 {w 5.85 nf 4 l 0.35 min_effl 0.185 topc 0 botc 1}
 
     set top $leg_driver_height
     set right $leg_driver_width
@@ -75,7 +75,7 @@ proc leg_driver_draw {} {
     foreach x {0.645 2.215 3.295 4.375} {
         leg_driver_rect m1 [expr {$x - 0.115}] 1.00 [expr {$x + 0.115}] 3.00
     }
-    foreach x {0.545 1.625 2.215 3.295 4.375 5.455} {
+    foreach x {0.545 1.625 2.215 3.495 4.775} {
         leg_driver_rect m1 [expr {$x - 0.115}] 7.50 [expr {$x + 0.115}] [expr {$top - 1.00}]
     }
 
@@ -101,11 +101,11 @@ proc leg_driver_draw {} {
     foreach x {2.755 3.835} {
         leg_driver_via1 $x 3.15
     }
-    foreach x {2.755 3.835 4.915} {
+    foreach x {2.855 4.135} {
         leg_driver_via1 $x 8.35
     }
     leg_driver_rect m2 2.625 3.02 3.965 3.28
-    leg_driver_rect m2 2.625 8.22 5.045 8.48
+    leg_driver_rect m2 2.625 8.22 4.265 8.48
     leg_driver_rect m2 2.80 3.02 3.20 $top
 
     # pins
