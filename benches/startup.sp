@@ -30,8 +30,8 @@ rcode0 0 code0 1k
 
 xdac vdd 0 vref clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out dac
 
-* 10 pf load
-xcload out 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* 10 pf load, at least 10 pf at every corner: 10.2 pf at low capacitance, 11.4 nominal, 12.8 high
+xcload out 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5
 
 * gear integration
 * trapezoidal ringing on the kit flip-flops' storage nodes, which carry no
