@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 # abc writes its scratch files under TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all main test unit signoff crossings drivers netlist layout layout-png clean-netlist clean
+.PHONY: all main test unit signoff crossings drivers datasheet-plots flow netlist layout layout-png clean-netlist clean
 
 all: netlist layout
 
@@ -61,6 +61,24 @@ drivers:
 	@awk -f benches/driver_table.awk $(foreach corner,$(DRIVER_CORNERS),build/drivers/$(corner).log) \
 		> build/drivers/table.md
 	@cat build/drivers/table.md
+
+# curves and noise of the datasheet at tt with nominal devices, outside CI
+datasheet-plots: netlist layout
+	rm -rf build/datasheet
+	mkdir -p build/datasheet
+	signoff sim signoff/dac.toml linearity --corner tt --samples 0 -j 1 --out build/datasheet/linearity
+	signoff sim signoff/dac.toml step --corner tt -j 1 --out build/datasheet/step
+	signoff sim signoff/dac.toml loop --corner tt --at code=1023 -j 1 --out build/datasheet/loop
+	signoff sim signoff/dac.toml noise --corner tt -j 1 --out build/datasheet/noise | tee build/datasheet/noise.log
+	signoff sim signoff/dac.toml model --corner tt -j 1 --out build/datasheet/model | tee build/datasheet/model.log
+	python3 benches/plot_linearity.py build/datasheet/linearity/spec/linearity/tt doc/linearity_tt.png
+	python3 benches/plot_step.py build/datasheet/step/spec/step/tt doc/step_tt.png
+	python3 benches/plot_loop.py build/datasheet/loop/spec/loop/tt_code_1023* doc/loop_tt.png
+	python3 benches/plot_spectrum.py build/datasheet/model/spec/model/tt doc/spectrum_tt.png
+
+# the decoder through the stock openroad flow, as the decoder_flow bench runs it
+flow:
+	signoff sim signoff/dac.toml decoder_flow --corner tt -j 2 --out build/flow
 
 # ladder layout, drawn by batch magic from the kit's device generators
 

@@ -26,7 +26,8 @@ def load_sweep(path):
     return table[:, 1]
 
 
-def linearity(volts, vref):
+def curves(volts):
+    """DNL of codes 1 to 1023 and end-point INL of every code, in end-point LSB, and that LSB."""
     volts = np.asarray(volts, dtype=float)
     if volts.shape != (CODES,):
         raise ValueError(f"expected {CODES} outputs, got {volts.shape}")
@@ -41,6 +42,13 @@ def linearity(volts, vref):
 
     dnl = (volts[:-1] - volts[1:]) / lsb - 1
     inl = (volts[0] - volts) / lsb - np.arange(CODES)
+    return dnl, inl, lsb
+
+
+def linearity(volts, vref):
+    dnl, inl, lsb = curves(volts)
+    volts = np.asarray(volts, dtype=float)
+    span = volts[0] - volts[-1]
     ideal_span = vref * (CODES - 1) / CODES
     return {
         "dnl_min_lsb": dnl.min(),

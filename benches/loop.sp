@@ -55,7 +55,9 @@ rb5 db5 b5 1k
 xladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm 0 ladder
 xota vcm s oa ibias vdd_ota 0 ota
 xbias ibias vdd_bias 0 bias
-xc_load out 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* 10 pf load, at least 10 pf at every corner: 10.2 pf at low capacitance, 11.4 nominal, 12.8 high
+xc_load out 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5
 
 * loop break at the ota output
 * a voltage and then a current injection keep the loading on both sides (tian's method)
@@ -91,6 +93,12 @@ let ti = -(1+i(vinj))/i(vinj)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)
 let tdeg = 180/pi*cph(t)
+
+* loop gain table for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt tdb tdeg
+
 let unity_hz = -1
 let tdeg_x = -1000
 let tdeg_dc = -1000
