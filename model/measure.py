@@ -1,0 +1,256 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from wavetable import BenchDataError  # noqa: E402
+
+SEGMENTS = 15
+BITS = 6
+LINES = [f"t{index}" for index in range(SEGMENTS)] + [f"b{index}" for index in range(BITS)]
+PARAMETERS = (["v_zero"] + [f"w_{line}" for line in LINES]
+              + ["slew_rise_v_per_us", "slew_fall_v_per_us", "tau_rise_ns", "tau_fall_ns"])
+
+LADDER_COLUMNS = ("run", "base", "line", "vcm", "s", "out", "drawn", "feedback")
+LADDER_BASE = [0] * 22 + [1] * 22 + [0, 0]
+LADDER_LINE = list(range(-1, 21)) * 2 + [100, 101]
+OTA_COLUMNS = ("point", "target", "out", "input")
+STEP_COLUMNS = ("time", "v(drive)", "v(out)")
+TRACE_COLUMNS = ("update", "time_ns", "out")
+
+# the tail is fitted from about 2 lsb down to 0.2 lsb, past the ringing after the overshoot
+SLEW_SPAN = (0.25, 0.75)
+TAIL_UPPER_V = 2e-3
+TAIL_LOWER_V = 0.2e-3
+TAIL_POINTS = 5
+
+
+def finite(value, what):
+    if not np.all(np.isfinite(value)):
+        raise BenchDataError(f"{what} is not a finite number")
+    return value
+
+
+# ladder legs with s held at the divider's vcm
+
+def ladder_block(table):
+    if not (np.array_equal(table["base"], LADDER_BASE) and np.array_equal(table["line"], LADDER_LINE)):
+        raise BenchDataError("the ladder runs are not each line toggled from every line low and "
+                             "from every line high, then out driven and s shifted")
+    s, out, vcm = table["s"], table["out"], table["vcm"]
+    drawn, feedback = table["drawn"], table["feedback"]
+    low, high, driven, shifted = 0, 22, 44, 45
+
+    rf = ((out[driven] - s[driven]) - (out[low] - s[low])) / (feedback[driven] - feedback[low])
+    rth = ((s[shifted] - vcm[shifted]) - (s[low] - vcm[low])) / (drawn[shifted] - drawn[low])
+    if not (rf > 0 and rth > 0):
+        raise BenchDataError(f"rf {rf:.4g} ohm and rth {rth:.4g} ohm must both be positive")
+
+    # an ideal amplifier holds s at vcm, and rf carries what the legs draw out of s
+    out_ideal = s + rf * drawn
+    from_low = out_ideal[low] - out_ideal[low + 1:high]
+    from_high = out_ideal[high + 1:driven] - out_ideal[high]
+
+    # the legs' current droops vref through its 10 ohm source, so a line's step depends on the
+    # other lines. Each weight is the mean of its step from every line low and from every line
+    # high, the chord of the bowed transfer.
+    return {
+        "vcm": finite(vcm[low], "vcm"),
+        "rf": finite(rf, "rf"),
+        "rth": finite(rth, "rth"),
+        "v_zero": finite(out_ideal[low], "v_zero"),
+        "weights": finite(0.5 * (from_low + from_high), "a line weight"),
+        "bow": finite(from_low.sum() - from_high.sum(), "the bow"),
+    }
+
+
+# ota in the closed loop
+
+def ota_loop(table):
+    out, error = table["out"], table["input"]
+    if out.size < 3:
+        raise BenchDataError(f"{out.size} ota points, at least 3 needed")
+
+    # v(s) - vcm = offset - out / gain
+    slope, offset = np.polyfit(out, error, 1)
+    if not slope < 0:
+        raise BenchDataError(f"the ota's input error rises with its output (slope {slope:.3g})")
+    fit = offset + slope * out
+    return {
+        "offset": finite(offset, "ota offset"),
+        "gain": finite(-1.0 / slope, "ota gain"),
+        "residual": float(np.max(np.abs(error - fit))),
+    }
+
+
+def closed_loop(block, ota):
+    noise_gain = 1.0 + block["rf"] / block["rth"]
+
+    # out = out_ideal + noise_gain * (offset - out / gain), solved for out
+    scale = 1.0 / (1.0 + noise_gain / ota["gain"])
+    return {
+        "v_zero": (block["v_zero"] + noise_gain * ota["offset"]) * scale,
+        "weights": block["weights"] * scale,
+        "noise_gain": noise_gain,
+    }
+
+
+# slew and time constants of the full-scale step
+
+def drive_edges(time, drive):
+    low, high = drive.min(), drive.max()
+    if high - low < 0.1:
+        raise BenchDataError("the step's drive never switches")
+    middle = 0.5 * (low + high)
+    above = drive > middle
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (middle - drive[index]) / (drive[index + 1] - drive[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def first_index(condition, what):
+    hits = np.nonzero(condition)[0]
+    if hits.size == 0:
+        raise BenchDataError(what)
+    return hits[0]
+
+
+def fit_slew(time, out, initial, final):
+    share = (out - initial) / (final - initial)
+    start = first_index(share >= SLEW_SPAN[0], "the output never starts to slew")
+    stop = start + first_index(share[start:] >= SLEW_SPAN[1], "the output never ends its slew")
+    if stop - start < 3:
+        raise BenchDataError("too few points in the slewing part of the step")
+    slope = np.polyfit(time[start:stop + 1], out[start:stop + 1], 1)[0]
+    return abs(slope) * 1e-6
+
+
+def fit_tau(time, out, final):
+    error = np.abs(out - final)
+    outside = np.nonzero(error > TAIL_UPPER_V)[0]
+    if outside.size == 0:
+        raise BenchDataError("the step never leaves the tail's upper bound")
+    start = outside[-1] + 1
+    stop = start + first_index(error[start:] < TAIL_LOWER_V, "the step never settles into the tail's lower bound")
+    if stop - start < TAIL_POINTS:
+        raise BenchDataError(f"{stop - start} points in the tail of the step, {TAIL_POINTS} needed")
+    if time[stop] > time[0] + 0.8 * (time[-1] - time[0]):
+        raise BenchDataError("the output is still moving at the end of the step's window")
+    slope = np.polyfit(time[start:stop], np.log(error[start:stop]), 1)[0]
+    if not slope < 0:
+        raise BenchDataError("the tail of the step does not decay")
+    return -1e9 / slope
+
+
+def step_parameters(table):
+    time, drive, out = table["time"], table["v(drive)"], table["v(out)"]
+    edges = drive_edges(time, drive)
+    bounds = list(edges) + [time[-1]]
+    figures = {}
+    for edge, end in zip(bounds[:-1], bounds[1:]):
+        window = (time >= edge) & (time <= end - 0.02 * (end - edge))
+        if np.count_nonzero(window) < 20:
+            raise BenchDataError(f"the window after the edge at {edge * 1e9:.1f} ns is too short")
+        initial = np.interp(edge, time, out)
+        final = out[window][-1]
+        if abs(final - initial) < 0.5:
+            raise BenchDataError(f"the output moves {abs(final - initial):.3f} V after the edge "
+                                 f"at {edge * 1e9:.1f} ns, not full scale")
+        sense = "rise" if final > initial else "fall"
+        if f"slew_{sense}_v_per_us" in figures:
+            raise BenchDataError(f"more than one {sense} of the output")
+        figures[f"slew_{sense}_v_per_us"] = fit_slew(time[window], out[window], initial, final)
+        figures[f"tau_{sense}_ns"] = fit_tau(time[window], out[window], final)
+    if len(figures) != 4:
+        raise BenchDataError("the step needs one rising and one falling output")
+    return figures
+
+
+# parameter file of the real-number model
+
+def model_parameters(loop, step):
+    values = {"v_zero": loop["v_zero"]}
+    values.update({f"w_{line}": weight for line, weight in zip(LINES, loop["weights"])})
+    values.update(step)
+    return {name: float(values[name]) for name in PARAMETERS}
+
+
+def write_parameters(path, values):
+    if set(values) != set(PARAMETERS):
+        raise BenchDataError(f"parameters {sorted(set(values) ^ set(PARAMETERS))} missing or unknown")
+    for name in PARAMETERS:
+        finite(values[name], name)
+    with open(path, "w") as handle:
+        for name in PARAMETERS:
+            handle.write(f"{name} {values[name]:.10g}\n")
+
+
+def read_parameters(path):
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise BenchDataError(f"{path}: {error}") from error
+    values = {}
+    for row in rows:
+        if len(row) != 2 or row[0] not in PARAMETERS or row[0] in values:
+            raise BenchDataError(f"{path}: line '{' '.join(row)}' is not a new parameter and its value")
+        try:
+            values[row[0]] = float(row[1])
+        except ValueError as error:
+            raise BenchDataError(f"{path}: {error}") from error
+        finite(values[row[0]], row[0])
+    if len(values) != len(PARAMETERS):
+        raise BenchDataError(f"{path}: missing {', '.join(name for name in PARAMETERS if name not in values)}")
+    return values
+
+
+# model against transistors, update by update
+
+def compare(codes, transistor, model, lsb):
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.shape != model.shape or transistor.shape != np.shape(codes) or transistor.size == 0:
+        raise BenchDataError(f"{transistor.size} transistor samples, {model.size} model samples "
+                             f"and {np.size(codes)} codes")
+    finite(transistor, "a transistor sample")
+    finite(model, "a model sample")
+    difference = (model - transistor) / lsb
+    worst = int(np.argmax(np.abs(difference)))
+    return {
+        "difference_lsb": difference,
+        "error_lsb": float(abs(difference[worst])),
+        "worst_update": worst,
+        "worst_code": int(codes[worst]),
+    }
+
+
+# spectrum of a coherent record
+
+def sine_codes(cycles, updates):
+    phase = 2.0 * math.pi * cycles * np.arange(updates) / updates
+    return np.floor(511.5 + 511.5 * np.sin(phase) + 0.5).astype(int)
+
+
+def spectrum(samples, cycles, sample_rate, band_hz):
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 4 * cycles:
+        raise BenchDataError(f"{samples.size} samples cannot hold {cycles} cycles")
+    finite(samples, "a sample")
+    amplitude = np.abs(np.fft.rfft(samples - samples.mean()))
+    frequency = np.fft.rfftfreq(samples.size, 1.0 / sample_rate)
+    last = int(math.floor(band_hz * samples.size / sample_rate + 1e-9))
+    if not cycles < last < amplitude.size:
+        raise BenchDataError(f"a band of {band_hz:.4g} Hz does not hold the carrier")
+    if np.argmax(amplitude[1:last + 1]) + 1 != cycles:
+        raise BenchDataError(f"the largest tone is not the carrier at bin {cycles}")
+    level = 20.0 * np.log10(np.maximum(amplitude, 1e-15 * amplitude[cycles]) / amplitude[cycles])
+    return frequency[1:last + 1], level[1:last + 1]
+
+
+def sfdr_dbc(samples, cycles, sample_rate, band_hz):
+    frequency, level = spectrum(samples, cycles, sample_rate, band_hz)
+    spurs = np.delete(level, cycles - 1)
+    return float(-spurs.max()), frequency, level
