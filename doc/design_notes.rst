@@ -63,6 +63,15 @@ One code read 64 LSB high in the function bench
    ``.option method=gear``, and the function bench then reads every code
    right.
 
+Load below 10 pF at the low capacitance corner
+   The benches loaded out with a 70 by 70 µm MIM capacitor, 9.84 pF at
+   nominal, 8.74 pF at low capacitance (ff_cold) and 11.0 pF at high, so the
+   ff_cold rows, the worst phase margin among them, ran with 13 % less than
+   the specification's 10 pF. The load is now 75.5 by 75.5 µm, 10.2 pF at low
+   capacitance, 11.4 pF nominal and 12.8 pF at high (ngspice ac at 1 MHz with
+   the kit's capacitance corners), in the step, loop, startup, function and
+   noise benches and the model's loop step.
+
 Layout of the ladder
 --------------------
 
@@ -132,16 +141,34 @@ Function bench read one code 64 LSB high on the extracted ladder
    ladder, worst 0.251 LSB at ff_cold).
 
 Pull-up and pull-down matched at tt only
-   ``make drivers`` gives a ratio of pull-up to pull-down resistance of 1.00
+   ``make drivers`` gave a ratio of pull-up to pull-down resistance of 1.00
    at tt, 1.55 at ss_cold, 0.70 at ss_hot, 1.19 at ff_cold and 2.79 at
-   sf_cold, where the pull-up reaches 911 Ω. The output pfet is a
+   sf_cold, where the pull-up reached 911 Ω. The output pfet was a
    standard-threshold device with only 1.0 V of gate drive, so its
-   threshold's spread over process and temperature dominates. A driver-only
-   operating point in ngspice with a low-threshold pfet
-   (sky130_fd_pr__pfet_01v8_lvt, W = 24 µm, L = 0.35 µm, 407 Ω at tt) gave
-   ratios of 0.95 to 1.07 at tt, ss_cold, ss_hot and ff_cold and 1.57 at
-   sf_cold, the skewed corner that slows the pfet alone. That change is not drawn yet, and the property stays listed in
-   signoff/pending.
+   threshold's spread over process and temperature dominated. It is now a
+   low-threshold pfet (sky130_fd_pr__pfet_01v8_lvt) at its least length,
+   L = 0.35 µm, drawn as four fingers of 5.85 µm (23.4 µm) in the same
+   column, and ``make drivers`` gives 403.7 Ω up against 397.3 Ω down at tt.
+   The ratio is 1.02 at tt, 1.04 at ss_cold, 0.96 at ss_hot, 1.07 at ff_cold
+   and 1.57 at sf_cold (511 Ω against 326 Ω). sf is the corner that slows the
+   pfet and speeds the nfet, so no sizing holds the two sides together
+   there. Its 185 Ω of difference is 0.12 % of a 2R leg. The largest DNL
+   magnitude of the extracted ladder with nominal devices at sf_cold fell
+   from 0.189 to 0.161 LSB (``signoff sim signoff/ladder.toml linearity``).
+   The ratio at sf_cold stays listed in signoff/pending.
+
+Operating points of the linearity sweep slowed by the low-threshold pfet
+   With the low-threshold driver pfets in the extracted ladder, KLU's Newton
+   iterations took about 240 iterations a code (4840 for 20 codes, against
+   276 with the standard pfet), and some codes fell back to gmin stepping.
+   Sparse 1.3 took 209 iterations for the same 20 codes, about 4 minutes a
+   sweep. Neither itl1 = 500, pivrel, pivtol nor gmin helped KLU, and every
+   node of the extraction has a resistive path to a port. 10 TΩ from every
+   node to ground (``.options rshunt=1e13``, 0.1 pA at 1 V against leg
+   currents of microamperes) brought KLU back to 209 iterations and about
+   1.8 minutes a sweep at tt and sf_cold. The transient benches were not
+   slowed (the function bench took 577 s at tt), so only the linearity deck
+   sets it.
 
 Gradient across the array
    The units of each 2R leg sit at positions q and 69 − q of the row of 70,
@@ -165,6 +192,43 @@ Wire resistance of the drawn ladder
    About 20 Ω of each pad is its poly contact, the same on every unit, which
    the model's head resistance may already hold. Being common to every
    unit, it moves the gain and not the DNL.
+
+Model
+-----
+
+Parameter file refused by the model
+   The first dac_model.sv expected 25 parameters where the file has 26
+   (v_zero, 15 segment and 6 bit weights, two slews and two time constants),
+   so every real parameter file stopped the simulation. It now counts 26 and
+   refuses a name that is repeated or misspelt.
+
+Weights taken from every line low were 0.56 LSB off at code 1023
+   The legs' current droops VREF through its 10 Ω source, so one line's step
+   depends on the others, and the weights measured from every line low
+   summed to a transfer bowed by about 0.9 LSB (ladder_bow_lsb at tt). Each
+   weight is now the mean of its step from every line low and from every
+   line high, and the model then agrees with the whole DAC within 0.12 LSB at
+   tt, the worst update at code 1023.
+
+Rising time constant of 84 ns at ss_hot
+   The tail fit read the error from 4 mV down to 0.25 mV, and at ss_hot that
+   window held the ringing after the overshoot. It now reads 2 mV to 0.2 mV,
+   which gives 52 ns rising and 30 ns falling at ss_hot.
+
+Model bench's ladder operating points stepped gmin
+   With the low-threshold driver pfets every operating point of the ladder
+   deck needed gmin stepping (71 s for the 46 points). ``rshunt=1e13``, as in
+   the linearity deck, brings it to 7 s and moves no current by more than
+   4 pA.
+
+SFDR below the stretch row
+   The model's largest spur is the second harmonic, 65.5 dBc at tt, 59.3 dBc
+   at sf_cold and 56.4 dBc at ss_hot. The time constants are fitted on the
+   tails of full-scale steps, so the rising one is the loop's at 1.4 V and the
+   falling one its time constant at 0.4 V, and the model applies each by
+   direction across the whole swing. With equal time constants the model
+   reads 70.2 dBc at tt. The row is a stretch row and stays listed in
+   signoff/pending.
 
 Crossings
 ---------

@@ -40,13 +40,14 @@ their schematic and gate netlists.
 
 | file | subcircuit | content |
 |---|---|---|
-| circuits/leg_driver.spice | leg_driver | pre-driver and output inverter on vref, about 397 Ω each side at tt, drawn by layout/leg_driver.tcl |
+| circuits/leg_driver.spice | leg_driver | pre-driver and output inverter on vref, low-threshold output pfet, about 400 Ω each side at tt, drawn by layout/leg_driver.tcl |
 | circuits/vcm_divider.spice | vcm_divider | 7 units over 3 units, 3.6 pF MIM decoupling |
 | circuits/ladder.spice | ladder | 22 drivers, 15 segment legs, 6-bit R-2R with its 2R termination, Rf of 8 units, divider, 2 dummies, drawn by layout/ladder.tcl |
 | circuits/ota.spice | ota | lvt pair 128/3.2 µm near weak inversion, pfet mirror, pfet common source, class-A sink, 3 pF Miller capacitor with a 4.5 kΩ nulling resistor |
 | circuits/bias.spice | bias | res_high_po from vdd into a diode nfet, mirrored to about 12 µA |
 | circuits/dac.spice | dac | decoder netlist, ladder, ota and bias |
 | rtl/decoder.sv | decoder | thermometer decoder of code[9:6] and the 21-flop output register |
+| model/dac_model.sv | dac_model | real-number model of the register lines to out, with its parameters from block simulations |
 
 The Makefile synthesises rtl/decoder.sv with Yosys onto sky130_fd_sc_hd, and
 flow/spice_netlist.py writes the gate netlist as a SPICE subcircuit of the kit's
@@ -173,7 +174,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending.
 
 It also needs ngspice 45, Yosys with read_slang, Magic, KLayout with its Python
-module (in the Python that PYTHON_EXE names), the SKY130 kit under PDK_ROOT
+module (in the Python that PYTHON_EXE names), Icarus Verilog 13, OpenROAD with
+the OpenROAD flow scripts in FLOW_HOME, the SKY130 kit under PDK_ROOT
 (default /opt/pdk) and Python 3 with NumPy and matplotlib. .ci/run installs the
 Python packages and make and patch where they are missing, and stops when one
 of the other tools is missing.
