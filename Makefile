@@ -1,4 +1,6 @@
 PDK_ROOT ?= /opt/pdk
+# the kit's magicrc finds its technology file through PDK_ROOT
+export PDK_ROOT
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := $(HD)/spice/sky130_fd_sc_hd.spice
