@@ -84,15 +84,16 @@ Operating conditions
 
 The code must change on the falling edge of clk, half a period away from the
 register's sampling edge. Every bench feeds VREF through 10 Ω and every digital
-input through 1 kΩ. The load in the step, loop and noise benches is a 70 by 70 µm
-MIM capacitor (sky130_fd_pr__cap_mim_m3_1), which is 9.84 pF at nominal and
-follows the capacitance corner, 8.74 pF at low and 11.0 pF at high.
+input through 1 kΩ. The load in the step, loop, startup, function and noise
+benches is a 75.5 by 75.5 µm MIM capacitor (sky130_fd_pr__cap_mim_m3_1), which
+follows the capacitance corner, so that it is at least 10 pF at every corner:
+10.2 pF at low capacitance, 11.4 pF at nominal and 12.8 pF at high.
 
 Electrical characteristics
 --------------------------
 
-Every transistor figure below is from the CI run of 25 December 2026 on a clean
-clone of commit ebb5825 (``.ci/run``, which runs ``signoff run`` on both
+Every figure below is from the CI run of 25 December 2026 on a clean clone of
+commit 15f8528 (``.ci/run``, which runs ``signoff run`` on both
 configurations). In that run the ladder, with its drivers, Rf and divider, is
 simulated from its layout extraction with wire resistance, and the OTA, the bias
 and the decoder from their schematic and gate netlists. This is marked
@@ -127,11 +128,11 @@ and the decoder from their schematic and gate netlists. This is marked
      - 1.62 V, 0 °C
      - typical
 
-The mismatch rows run 20 fixed seeds at each corner, 100 sweeps in all. For
-these rows and the ladder configuration's DNL row, the record of the CI run
-gives the extremes and the corner where each fell, so the other corners read
-"met". An empty cell marks a corner where the row does not run, and a row that
-has not been run yet reads "not yet run" under its limit.
+The mismatch rows run 20 fixed seeds at each corner, 100 sweeps in all, and
+each cell gives the extremes over the 20 seeds of its corner. An empty cell
+marks a corner where the row does not run. The model rows compare the
+real-number model, with its parameters from block simulations of the same
+corner, with the clocked transistor run of the whole DAC.
 
 .. list-table::
    :header-rows: 1
@@ -145,69 +146,69 @@ has not been run yet reads "not yet run" under its limit.
      - ff_cold
      - sf_cold
      - from
-   * - DNL, every code transition, under mismatch (LSB)
+   * - DNL, every code transition, under mismatch, min / max (LSB)
      - ±0.8
-     - met
-     - met
-     - +0.194
-     - met
-     - −0.512
+     - −0.502 / +0.221
+     - −0.504 / +0.216
+     - −0.503 / +0.213
+     - −0.503 / +0.226
+     - −0.495 / +0.230
      - extracted
-   * - end-point INL, under mismatch (LSB)
+   * - end-point INL, under mismatch, min / max (LSB)
      - ±1.5
-     - met
-     - met
-     - met
-     - +0.515
-     - −0.327
+     - −0.316 / +0.551
+     - −0.319 / +0.549
+     - −0.321 / +0.539
+     - −0.311 / +0.566
+     - −0.321 / +0.548
      - extracted
-   * - end-point INL, stretch (LSB)
+   * - end-point INL, stretch, min / max (LSB)
      - ±0.75
-     - met
-     - met
-     - met
-     - +0.515
-     - −0.327
+     - −0.316 / +0.551
+     - −0.319 / +0.549
+     - −0.321 / +0.539
+     - −0.311 / +0.566
+     - −0.321 / +0.548
      - extracted
-   * - midscale offset from 0.9 V, before trim, under mismatch (mV)
+   * - midscale offset from 0.9 V, before trim, under mismatch, min / max (mV)
      - ±8
-     - met
-     - met
-     - −4.15
-     - met
-     - +3.05
+     - −3.27 / +2.48
+     - −3.42 / +2.40
+     - −3.22 / +2.43
+     - −3.34 / +2.53
+     - −3.20 / +2.63
      - extracted
    * - largest DNL magnitude, nominal devices, ladder configuration (LSB)
      - ≤ 0.8
-     - met
-     - met
-     - met
-     - met
-     - 0.189
+     - 0.166
+     - 0.169
+     - 0.166
+     - 0.168
+     - 0.161
      - extracted
    * - full-scale settling to 0.5 LSB, slower of rise and fall (ns)
      - ≤ 800
-     - 350
-     - 477
-     - 497
-     - 249
-     - 371
+     - 346
+     - 471
+     - 489
+     - 247
+     - 362
      - extracted
    * - settling, rising / falling output (ns)
      -
-     - 315 / 350
-     - 438 / 477
-     - 462 / 497
-     - 217 / 249
-     - 340 / 371
+     - 314 / 346
+     - 437 / 471
+     - 460 / 489
+     - 216 / 247
+     - 338 / 362
      - extracted
    * - phase margin, worst of codes 0, 512, 1023 (°)
      - ≥ 55
-     - 68.4
-     - 69.7
-     - 69.4
-     - 66.3
-     - 66.8
+     - 66.6
+     - 67.9
+     - 67.7
+     - 64.5
+     - 65.1
      - extracted
    * - loop crossover, codes 0 to 1023 (MHz)
      -
@@ -219,11 +220,11 @@ has not been run yet reads "not yet run" under its limit.
      - extracted
    * - start-up from the end of the supply ramp to 0.5 LSB (µs)
      - ≤ 20
-     - 0.139
-     - 0.192
-     - 0.208
+     - 0.138
+     - 0.191
+     - 0.206
      - 0.095
-     - 0.140
+     - 0.139
      - extracted
    * - function at typical, codes over 1.5 LSB from the end-point line
      - 0
@@ -245,29 +246,29 @@ has not been run yet reads "not yet run" under its limit.
      - ≤ 0.8 at tt
      - 0.452
      - (0.318)
-     - (0.316)
+     - (0.317)
      - (0.648)
      - (0.367)
      - extracted
    * - model's settled output against the transistors, 64 codes (LSB)
      - ≤ 1
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - model
+     - 0.112
+     - 0.111
+     - 0.107
+     - 0.122
+     - 0.116
+     - model and extracted
    * - SFDR, 100 kHz full-scale sine at 1 MS/s, stretch (dBc)
      - ≥ 66
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+     - 65.5
+     - 56.9
+     - 56.4
+     - 74.7
+     - 59.3
      - model
    * - decoder testbench failures
      - 0
-     - not yet run
+     - 0 (2051 checks)
      -
      -
      -
@@ -275,7 +276,7 @@ has not been run yet reads "not yet run" under its limit.
      - RTL, Icarus
    * - decoder outputs unknown after reset
      - 0
-     - not yet run
+     - 0
      -
      -
      -
@@ -283,7 +284,7 @@ has not been run yet reads "not yet run" under its limit.
      - RTL, Icarus
    * - decoder setup slack, slow and fast Liberty, 5 % derate (ns)
      - ≥ 0
-     - not yet run
+     - 7.38 (slow)
      -
      -
      -
@@ -291,7 +292,7 @@ has not been run yet reads "not yet run" under its limit.
      - routed decoder
    * - decoder hold slack, slow and fast Liberty, 5 % derate (ns)
      - ≥ 0
-     - not yet run
+     - 0.69 (fast)
      -
      -
      -
@@ -299,15 +300,16 @@ has not been run yet reads "not yet run" under its limit.
      - routed decoder
    * - decoder routing and antenna violations
      - 0
-     - not yet run
+     - 0
      -
      -
      -
      -
      - routed decoder
 
+
 The largest deviation from the end-point line in the function bench was
-0.234 LSB at tt and 0.251 LSB over all five corners. Power is a row at tt only,
+0.233 LSB at tt and 0.248 LSB over all five corners. Power is a row at tt only,
 and the figures in parentheses are printed by the same function bench at the
 other corners. The decoder rows run once, because logic simulation has no
 analog corner and the flow times its own slow and fast corners.
@@ -316,35 +318,42 @@ Curves
 ------
 
 The curves below are from ``signoff sim`` runs of 25 December 2026 at tt with
-nominal devices, on the tree of commit d07e97b, whose circuits and layout equal
-those of commit ebb5825. Like the CI run, they simulate the extracted ladder with
-the schematic OTA and bias.
+nominal devices (the runs of ``make datasheet-plots``), on the circuits, layout
+and benches of commit 15f8528. Like the CI run, they simulate the extracted
+ladder with the schematic OTA and bias.
 
 .. figure:: linearity_tt.png
 
    DNL and end-point INL against code, extracted, tt, nominal devices
    (``signoff sim signoff/dac.toml linearity --corner tt --samples 0``). DNL is
-   −0.166 to +0.069 LSB, INL −0.089 to +0.238 LSB, the midscale offset
-   −0.58 mV and the gain error −0.33 %. The deepest DNL steps fall at the
+   −0.166 to +0.068 LSB, INL −0.090 to +0.237 LSB, the midscale offset
+   −0.57 mV and the gain error −0.33 %. The deepest DNL steps fall at the
    segment boundaries, every 64 codes.
 
 .. figure:: step_tt.png
 
    Full-scale step into the MIM load, code 0 to 1023 at 200 ns and back at
    2.2 µs, extracted, tt (``signoff sim signoff/dac.toml step --corner tt``).
-   The output settles to 0.5 LSB in 350 ns falling and 315 ns rising, and slews
-   at 6.4 V/µs falling and 6.6 V/µs rising.
+   The output settles to 0.5 LSB in 346 ns falling and 314 ns rising, and slews
+   at 6.3 V/µs falling and 6.7 V/µs rising.
 
 .. figure:: loop_tt.png
 
    Loop gain at the OTA output in the closed DAC loop at code 1023, extracted,
    tt (``signoff sim signoff/dac.toml loop --corner tt --at code=1023``). The
-   loop gain is 64.5 dB at 10 Hz and crosses 0 dB at 5.49 MHz with a phase
-   margin of 68.4°. The loaded open-loop gain is 70.5 dB.
+   loop gain is 64.5 dB at 10 Hz and crosses 0 dB at 5.46 MHz with a phase
+   margin of 66.6°. The loaded open-loop gain is 70.5 dB.
 
-The model's output spectrum, a 409-cycle sine in 4096 updates at 1 MS/s, is
-plotted from the model bench's spectrum at tt by benches/plot_spectrum.py. The
-model bench has not been run yet, so this datasheet has no spectrum.
+.. figure:: spectrum_tt.png
+
+   Spectrum of the model's continuous output for a full-scale sine of 409
+   cycles in 4096 updates at 1 MS/s (99.85 kHz), sampled 16 times an update,
+   model, tt, parameters from the block simulations of the same run
+   (``signoff sim signoff/dac.toml model --corner tt``). The largest spur is
+   the second harmonic at −65.5 dBc, the third is at −67.4 dBc, so the SFDR
+   of 65.5 dBc misses the stretch row by 0.5 dB. The second harmonic follows
+   from the model's rising and falling time constants (32.6 and 24.5 ns at
+   tt), which are fitted on full-scale steps that end at 1.4 V and 0.4 V.
 
 .. figure:: ladder_layout.png
 
@@ -378,7 +387,7 @@ figures are from ``signoff sim signoff/dac.toml noise --corner tt``, run of
    * - output noise density at 100 kHz
      - 45.0 nV/√Hz
    * - output noise, 10 Hz to 500 kHz
-     - 32.7 µV rms (0.034 LSB rms)
+     - 32.8 µV rms (0.034 LSB rms)
    * - res_high_po units together, at 10 kHz
      - 29.3 nV/√Hz (30.2 % of the noise power)
    * - MOSFETs together, at 10 kHz
@@ -415,30 +424,31 @@ the schematic driver with its drawn finger geometry, run of 25 December 2026.
      - pull-down (Ω)
      - ratio
    * - tt
-     - 397.2
+     - 403.7
      - 397.3
-     - 1.00
+     - 1.02
    * - ss_cold
-     - 709.3
+     - 478.7
      - 458.7
-     - 1.55
+     - 1.04
    * - ss_hot
-     - 352.8
+     - 483.6
      - 505.9
-     - 0.70
+     - 0.96
    * - ff_cold
-     - 379.7
+     - 342.2
      - 319.0
-     - 1.19
+     - 1.07
    * - sf_cold
-     - 911.1
+     - 511.1
      - 326.1
-     - 2.79
+     - 1.57
 
-The two sides match at tt only. The output pfet is a standard-threshold device
-with 1.0 V of gate drive, so the spread of its threshold dominates the pull-up.
-Every transistor row above is still met at every corner, and the matching of
-the two sides over corners remains open.
+The output pfet is a low-threshold device (sky130_fd_pr__pfet_01v8_lvt,
+23.4/0.35 µm in four fingers), because it has only 1.0 V of gate drive. The two
+sides match within 7 % at four corners. At sf_cold, the corner that slows the
+pfet and speeds the nfet, the pull-up is 1.57 times the pull-down, a difference
+of 185 Ω or 0.12 % of a 2R leg. This is listed as open in signoff/pending.
 
 Adaptation to a 1.8 V process
 -----------------------------
@@ -482,7 +492,7 @@ each figure of the reference design.
      - three stages with a push-pull output buffer, 384 µA of bias
        (section II-A.3), 82 dB and 71° (section II-C.1)
      - two-stage Miller OTA with a class-A output and an nfet_01v8_lvt pair,
-       about 12 µA of bias, 66.3° worst margin
+       about 12 µA of bias, 64.5° worst margin
    * - load and rate
      - 50 pF in parallel with 500 Ω off chip, 4 MHz clock (section I-A,
        Table I)
@@ -525,7 +535,7 @@ Thermometer segmentation of 4 bits
    largest binary-weighted step is 32 LSB and the segment boundaries depend on
    the match of equal legs. The reference keeps 8 binary bits under the
    segments to reach 12 bits (section I-B), and this design keeps 6 for 10
-   bits. Its worst DNL under mismatch is −0.512 LSB (sf_cold, CI run).
+   bits. Its worst DNL under mismatch is −0.504 LSB (ss_cold, CI run).
 
 res_high_po units
    The reference builds its network from 40 kΩ resistors (section II-A.1). Its

@@ -79,45 +79,61 @@ bench of both configurations. `make layout-png` draws doc/ladder_layout.png.
 
 The ladder is drawn and every bench simulates its extraction with wire
 resistance, with the OTA, the bias and the decoder from their schematic and
-gate netlists. The linearity rows are from the CI run of 25 December 2026 on a
-clean clone of commit ebb5825 (`.ci/run` with an empty HOME, which calls
-`make test` and so `signoff run` on both configurations): 20 fixed seeds at
-each of the five corners of the locked limits (tt, ss_cold, ss_hot, ff_cold,
-sf_cold), 100 sweeps. The same run gave every other row below: SIGNOFF OPEN
-for signoff/dac.toml (11 of 17 items met, the six open ones the model and
-decoder rows in signoff/pending, the planted OTA fault caught) and SIGNOFF
-PASS for signoff/ladder.toml (DRC, LVS, extraction, the dnl row at five
-corners, the planted layout fault caught), in 44 minutes on 8 cores.
+gate netlists. The figures below are from the CI run of 25 December 2026 on a
+clean clone of commit 15f8528 (`.ci/run` with an empty HOME, which calls
+`make test` and so `signoff run` on both configurations). The linearity rows
+ran 20 fixed seeds at each of the five corners of the locked limits (tt,
+ss_cold, ss_hot, ff_cold, sf_cold), 100 sweeps. The model rows come from the
+real-number model with its parameters from block simulations at the same
+corner, compared with the clocked transistor run of the whole DAC.
+The run ended with SIGNOFF PASS for signoff/dac.toml (17 of 17 rows met, the
+three planted faults caught) and for signoff/ladder.toml (DRC, LVS, extraction,
+the dnl row at five corners, the planted layout fault caught), in 90 minutes
+on 8 cores. The stretch row sfdr is printed and gates nothing. It is missed and
+listed in signoff/pending.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| DNL | ±0.8 LSB | −0.512 / +0.194 LSB | sf_cold / ss_hot, mismatch | extracted ladder, CI run | met |
-| end-point INL | ±1.5 LSB | −0.327 / +0.515 LSB | sf_cold / ff_cold, mismatch | extracted ladder, CI run | met |
-| end-point INL, stretch | ±0.75 LSB | −0.327 / +0.515 LSB | sf_cold / ff_cold, mismatch | extracted ladder, CI run | met |
-| midscale offset | ±8 mV | −4.15 / +3.05 mV | ss_hot / sf_cold, mismatch | extracted ladder, CI run | met |
-| ladder DNL magnitude, nominal devices | ≤ 0.8 LSB | 0.189 LSB | sf_cold | extracted ladder, CI run (signoff/ladder.toml) | met |
-| full-scale settling to 0.5 LSB | ≤ 800 ns | 497 ns (falling) | ss_hot | extracted ladder, CI run | met |
-| phase margin, codes 0, 512, 1023 | ≥ 55° | 66.3° | ff_cold, code 1023 | extracted ladder, CI run | met |
-| start-up after the supply ramp | ≤ 20 µs | 0.208 µs | ss_hot | extracted ladder, CI run | met |
-| function at typical | 0 codes wrong | 0 (worst 0.234 LSB) | tt | extracted ladder, CI run | met |
-| function at every corner | 0 codes wrong | 0 (worst 0.251 LSB) | all five | extracted ladder, CI run | met |
+| DNL | ±0.8 LSB | −0.504 / +0.230 LSB | ss_cold / sf_cold, mismatch | extracted ladder, CI run | met |
+| end-point INL | ±1.5 LSB | −0.321 / +0.566 LSB | sf_cold / ff_cold, mismatch | extracted ladder, CI run | met |
+| end-point INL, stretch | ±0.75 LSB | −0.321 / +0.566 LSB | sf_cold / ff_cold, mismatch | extracted ladder, CI run | met |
+| midscale offset | ±8 mV | −3.42 / +2.63 mV | ss_cold / sf_cold, mismatch | extracted ladder, CI run | met |
+| ladder DNL magnitude, nominal devices | ≤ 0.8 LSB | 0.169 LSB | ss_cold | extracted ladder, CI run (signoff/ladder.toml) | met |
+| full-scale settling to 0.5 LSB | ≤ 800 ns | 489 ns (falling) | ss_hot | extracted ladder, CI run | met |
+| phase margin, codes 0, 512, 1023 | ≥ 55° | 64.5° | ff_cold, code 1023 | extracted ladder, CI run | met |
+| start-up after the supply ramp | ≤ 20 µs | 0.206 µs | ss_hot | extracted ladder, CI run | met |
+| function at typical | 0 codes wrong | 0 (worst 0.233 LSB) | tt | extracted ladder, CI run | met |
+| function at every corner | 0 codes wrong | 0 (worst 0.248 LSB) | all five | extracted ladder, CI run | met |
 | power, VDD plus VREF, 1 MHz | ≤ 0.8 mW | 0.452 mW | tt | extracted ladder, CI run | met |
-| model against transistors | ≤ 1 LSB | not built | | | pending |
-| SFDR, stretch | ≥ 66 dBc | not built | | | pending |
-| decoder bench, reset, slack, routing | 0 failures, slack ≥ 0 | not built | | | pending |
+| model against transistors, 64 codes | ≤ 1 LSB | 0.122 LSB | ff_cold, code 1023 | model against extracted ladder, CI run | met |
+| SFDR, 100 kHz full-scale sine, stretch | ≥ 66 dBc | 56.4 dBc | ss_hot | model, CI run | missed, in signoff/pending |
+| decoder testbench, 1024 codes | 0 failures | 0 (2051 checks) | | RTL and model, Icarus, CI run | met |
+| decoder outputs unknown after reset | 0 | 0 | | RTL, Icarus, CI run | met |
+| decoder setup slack, 5 % derate | ≥ 0 ns | 7.38 ns | slow Liberty | routed decoder, stock flow, CI run | met |
+| decoder hold slack, 5 % derate | ≥ 0 ns | 0.69 ns | fast Liberty | routed decoder, stock flow, CI run | met |
+| decoder routing and antenna violations | 0 | 0 | | routed decoder (78 cells), CI run | met |
 
 Per corner, from the same run:
 
-| corner | settling rise / fall (ns) | phase margin at 0 / 512 / 1023 (°) | unity gain (MHz) | start-up (µs) | power (mW) |
-|---|---|---|---|---|---|
-| tt | 315 / 350 | 75.0 / 72.6 / 68.4 | 5.5 to 5.7 | 0.139 | 0.452 |
-| ss_cold | 438 / 477 | 77.5 / 74.9 / 69.7 | 3.9 to 4.1 | 0.192 | 0.318 |
-| ss_hot | 462 / 497 | 77.0 / 74.4 / 69.4 | 3.4 to 3.6 | 0.208 | 0.316 |
-| ff_cold | 217 / 249 | 71.8 / 69.8 / 66.3 | 8.3 to 8.6 | 0.095 | 0.648 |
-| sf_cold | 340 / 371 | 74.2 / 71.7 / 66.8 | 5.0 to 5.2 | 0.140 | 0.367 |
+| corner | settling rise / fall (ns) | phase margin at 0 / 512 / 1023 (°) | unity gain (MHz) | start-up (µs) | power (mW) | model error (LSB) | SFDR (dBc) |
+|---|---|---|---|---|---|---|---|
+| tt | 314 / 346 | 73.8 / 71.2 / 66.6 | 5.5 to 5.7 | 0.138 | 0.452 | 0.112 | 65.5 |
+| ss_cold | 437 / 471 | 76.4 / 73.6 / 67.9 | 3.9 to 4.1 | 0.191 | 0.318 | 0.111 | 56.9 |
+| ss_hot | 460 / 489 | 75.9 / 73.0 / 67.7 | 3.4 to 3.6 | 0.206 | 0.317 | 0.107 | 56.4 |
+| ff_cold | 216 / 247 | 70.5 / 68.3 / 64.5 | 8.3 to 8.6 | 0.095 | 0.648 | 0.122 | 74.7 |
+| sf_cold | 338 / 362 | 73.1 / 70.4 / 65.1 | 5.0 to 5.2 | 0.139 | 0.367 | 0.116 | 59.3 |
+
+The model's SFDR is set by its second harmonic. Its rising and falling time
+constants are fitted on full-scale steps that end at 1.4 V and 0.4 V, and they
+differ most at the slow corners (52.0 against 30.3 ns at ss_hot, 21.9 against
+19.1 ns at ff_cold), so the model delays the two halves of the sine
+differently.
 
 Power is a row at typical only. The other corners' power is printed by the
 same function bench.
+
+The datasheet, doc/datasheet.rst, gathers these figures with the curves, the
+noise estimate and the pins.
 
 The leg driver's resistance at the leg's working point (about 1.9 µA sourced
 and 4.4 µA sunk), from `make drivers` on the schematic driver with its drawn
@@ -125,16 +141,16 @@ finger geometry, run of 25 December 2026:
 
 | corner | pull-up (Ω) | pull-down (Ω) | ratio |
 |---|---|---|---|
-| tt | 397.2 | 397.3 | 1.00 |
-| ss_cold | 709.3 | 458.7 | 1.55 |
-| ss_hot | 352.8 | 505.9 | 0.70 |
-| ff_cold | 379.7 | 319.0 | 1.19 |
-| sf_cold | 911.1 | 326.1 | 2.79 |
+| tt | 403.7 | 397.3 | 1.02 |
+| ss_cold | 478.7 | 458.7 | 1.04 |
+| ss_hot | 483.6 | 505.9 | 0.96 |
+| ff_cold | 342.2 | 319.0 | 1.07 |
+| sf_cold | 511.1 | 326.1 | 1.57 |
 
-The two are matched at tt only. The standard-threshold output pfet has
-1.0 V of gate drive, so its threshold's spread dominates the pull-up. This is
-listed in signoff/pending, and the design notes give the low-threshold pfet
-that would narrow it.
+The output pfet is a low-threshold device, because it has only 1.0 V of gate
+drive. The two sides match within 7 % at four corners. At sf_cold, which slows
+the pfet and speeds the nfet, the pull-up is 1.57 times the pull-down (185 Ω,
+0.12 % of a 2R leg). This is listed in signoff/pending.
 
 Rows that are not met yet, and parts that are not built yet, are listed in
 signoff/pending, which `signoff run` prints.
@@ -151,8 +167,8 @@ build/function_tt.png:
 
 The tests build the decoder netlist and the layout, run the measurement
 scripts' tests and run `signoff run` on every configuration in signoff/ (about
-an hour on 8 cores, most of it the 100 linearity sweeps and the five function
-runs):
+90 minutes on 8 cores, most of it the 100 linearity sweeps, the five function
+and five model runs, and the model's reruns under the bits-swapped fault):
 
     make test
 
@@ -160,6 +176,11 @@ runs):
 `make drivers` prints the leg driver's pull-up and pull-down resistance at the
 five corners of the lock (the bench has no row, so `signoff run` leaves it
 out).
+
+`make flow` runs the decoder through the kit's stock OpenROAD flow, as the
+decoder_flow bench does. `make datasheet-plots` runs the linearity, step, loop,
+noise and model benches at tt with nominal devices and redraws the datasheet's
+curves in doc/.
 
 `make crossings` runs the loop, step, startup, linearity and function benches
 once at the corners that the supply and temperature ranges allow beyond the
@@ -184,7 +205,9 @@ of the other tools is missing.
 
 | file | content |
 |---|---|
+| doc/datasheet.rst | the datasheet: pins, electrical table per corner, curves, noise, drivers, adaptation to a 1.8 V process |
 | doc/design_review.rst | faults found in the plan, with their fixes and the runs that cover them |
 | doc/design_notes.rst | design failures met while building, with cause and fix, and the crossings |
 | doc/function_tt.png | the function bench at typical |
 | doc/ladder_layout.png | the drawn core, from `make layout-png` |
+| doc/linearity_tt.png, doc/step_tt.png, doc/loop_tt.png, doc/spectrum_tt.png | the datasheet's curves at tt, from `make datasheet-plots` |
