@@ -223,12 +223,13 @@ Model bench's ladder operating points stepped gmin
 
 SFDR below the stretch row
    The model's largest spur is the second harmonic, 65.5 dBc at tt, 59.3 dBc
-   at sf_cold and 56.4 dBc at ss_hot. The time constants are fitted on the
-   tails of full-scale steps, so the rising one is the loop's at 1.4 V and the
-   falling one its time constant at 0.4 V, and the model applies each by
-   direction across the whole swing. With equal time constants the model
-   reads 70.2 dBc at tt. The row is a stretch row and stays listed in
-   signoff/pending.
+   at sf_cold and 56.4 dBc at ss_hot (CI run of commit 15f8528). The time
+   constants are fitted on the tails of full-scale steps, so the rising one is
+   the loop's at 1.4 V and the falling one its time constant at 0.4 V, and the
+   model applies each by direction across the whole swing. ff_cold, where the
+   two differ least (21.9 against 19.1 ns), reads 74.7 dBc, and a run outside
+   CI with the two set equal read 70.2 dBc at tt. The row is a stretch row and
+   stays listed in signoff/pending.
 
 Crossings
 ---------
