@@ -94,6 +94,14 @@ Stale layout after a failed script
    run's GDS would still satisfy the Makefile. layout/ladder.tcl deletes the
    old ladder.gds first and exits with a nonzero status on any error.
 
+Layout not drawn in an empty environment
+   ``.ci/run`` with an empty environment stopped at ``make layout``: the
+   kit's magicrc finds its technology file through PDK_ROOT, and without it
+   in the environment Magic looked under the home folder and drew nothing.
+   The Makefile's default of /opt/pdk was not exported. It now exports
+   PDK_ROOT, and .ci/run sets FLOW_HOME to the installed flow scripts when it
+   is unset.
+
 Every code of the linearity sweep fell back to gmin stepping
    On the extracted ladder the first linearity run at tt took about 5 s a
    code, about 1.5 hours a sweep, and every code needed dynamic gmin
