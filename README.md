@@ -208,6 +208,6 @@ of the other tools is missing.
 | doc/datasheet.rst | the datasheet: pins, electrical table per corner, curves, noise, drivers, adaptation to a 1.8 V process |
 | doc/design_review.rst | faults found in the plan, with their fixes and the runs that cover them |
 | doc/design_notes.rst | design failures met while building, with cause and fix, and the crossings |
-| doc/function_tt.png | the function bench at typical |
+| doc/function_tt.png | the function bench at typical, from `make main` on a clean clone of commit 15f8528 |
 | doc/ladder_layout.png | the drawn core, from `make layout-png` |
 | doc/linearity_tt.png, doc/step_tt.png, doc/loop_tt.png, doc/spectrum_tt.png | the datasheet's curves at tt, from `make datasheet-plots` |
