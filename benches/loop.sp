@@ -53,7 +53,8 @@ rb5 db5 b5 1k
 
 * dac core
 xladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm 0 ladder
-xota vcm s oa ibias vdd_ota 0 ota
+* cf's far plate sits on the load side of the break with rf, so the loop gain carries both
+xota vcm s oa out ibias vdd_ota 0 ota
 xbias ibias vdd_bias 0 bias
 
 * 10 pf load, at least 10 pf at every corner: 10.2 pf at low capacitance, 11.4 nominal, 12.8 high

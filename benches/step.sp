@@ -33,7 +33,7 @@ rb5 drive b5 1k
 
 * dac core
 xladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm 0 ladder
-xota vcm s out ibias vdd_ota 0 ota
+xota vcm s out out ibias vdd_ota 0 ota
 xbias ibias vdd_bias 0 bias
 
 * 10 pf load, at least 10 pf at every corner: 10.2 pf at low capacitance, 11.4 nominal, 12.8 high

@@ -15,7 +15,7 @@ xcore t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref o
 xladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm vss ladder
 
 * amplifier
-xota vcm s out ibias vdd vss ota
+xota vcm s out out ibias vdd vss ota
 xbias ibias vdd vss bias
 
 * estimate, output routed from the amplifier to the load

@@ -1,4 +1,4 @@
-.subckt ota inp inn out ibias vdd vss
+.subckt ota inp inn out fb ibias vdd vss
 
 * bias mirror
 xm_bias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -27,6 +27,9 @@ xm_sink out ibias vss vss sky130_fd_pr__nfet_01v8 w=560 l=2 ad=162.4 as=162.4 pd
 xr_null first comp vss sky130_fd_pr__res_high_po w=1.41 l=18.3
 * 3 pf
 xc_miller comp out sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+
+* feedback capacitor across rf, far plate on its own port
+xc_feedback inn fb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * estimated wire loads
 c_first first vss 20f

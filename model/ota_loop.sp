@@ -13,7 +13,7 @@ rthevenin thevenin s {rth}
 rfeedback s out {rf}
 
 * amplifier
-xota vcm s out ibias vdd 0 ota
+xota vcm s out out ibias vdd 0 ota
 xbias ibias vdd 0 bias
 
 .param target=0.9
