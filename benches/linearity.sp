@@ -73,7 +73,7 @@ cload out 0 10p
 * the truncation error control take more points.
 * itl4 is raised so that a code whose drivers need more iterations does not cut the step.
 .nodeset v(ibias)=0.6 v(xbias.nref)=0.7 v(xbias.pref)=0.6
-+ v(xota.first)=0.8 v(xota.mirror)=0.75 v(xota.tail)=0.2
++ v(xota.first)=0.8 v(xota.mirror)=0.75 v(xota.tail)=0.14 v(xota.source_n)=0.2 v(xota.source_p)=0.2
 + v(s)=0.7 v(vcm)=0.7 v(out)=1.4
 * klu, with 10 tohm from every node to ground: without the shunt, klu's newton steps took
 * about 240 iterations a code with the low-threshold driver pfets (14 with sparse 1.3)

@@ -40,7 +40,7 @@ xc_load out 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5
 * the noise analysis takes its own operating point without gmin stepping, and fails
 * from nothing in hspice compatibility mode, so it starts from the midscale solution
 .nodeset v(ibias)=0.6 v(xbias.nref)=0.73 v(xbias.pref)=0.63
-+ v(xota.first)=0.78 v(xota.mirror)=0.75 v(xota.tail)=0.22
++ v(xota.first)=0.78 v(xota.mirror)=0.75 v(xota.tail)=0.14 v(xota.source_n)=0.2 v(xota.source_p)=0.2
 + v(s)=0.7 v(vcm)=0.7 v(out)=0.9
 
 * no klu here, because it breaks the noise analysis
