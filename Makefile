@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 # abc writes its scratch files under TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all main test unit signoff crossings drivers datasheet-plots flow netlist layout layout-png clean-netlist clean
+.PHONY: all main test unit signoff crossings drivers sine datasheet-plots flow netlist layout layout-png clean-netlist clean
 
 all: netlist layout
 
@@ -63,6 +63,21 @@ drivers:
 	@awk -f benches/driver_table.awk $(foreach corner,$(DRIVER_CORNERS),build/drivers/$(corner).log) \
 		> build/drivers/table.md
 	@cat build/drivers/table.md
+
+# transistor and model spectra of a full-scale sine at the five corners of the lock, outside CI
+# the bench has no row, so signoff run leaves it out
+SINE_CORNERS := tt ss_cold ss_hot ff_cold sf_cold
+
+sine: netlist layout
+	rm -rf build/sine
+	mkdir -p build/sine
+	@for corner in $(SINE_CORNERS); do echo $$corner; done | \
+		xargs -P $(JOBS) -n 1 sh -c 'signoff sim signoff/dac.toml sine --corner $$0 -j 1 --out build/sine/$$0 \
+			> build/sine/$$0.log 2>&1 || echo "run failed: $$0, see build/sine/$$0.log" >> build/sine/failed.txt'
+	@if [ -s build/sine/failed.txt ]; then cat build/sine/failed.txt; exit 1; fi
+	@awk -f benches/sine_table.awk $(foreach corner,$(SINE_CORNERS),build/sine/$(corner).log) \
+		> build/sine/table.md
+	@cat build/sine/table.md
 
 # curves and noise of the datasheet at tt with nominal devices, outside CI
 datasheet-plots: netlist layout

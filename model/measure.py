@@ -267,6 +267,26 @@ def sfdr_dbc(samples, cycles, sample_rate, band_hz):
     return float(-spurs.max()), frequency, level
 
 
+# harmonics at bins k * cycles and the largest spur, in the same band
+# a harmonic beyond the band is refused rather than reported as absent, because the bench prints each one
+def harmonics(samples, cycles, sample_rate, band_hz, orders=(2, 3, 4, 5)):
+    frequency, level = spectrum(samples, cycles, sample_rate, band_hz)
+    outside = [order for order in orders if order < 2 or order * cycles > frequency.size]
+    if outside or not orders:
+        raise BenchDataError(f"harmonics {outside or list(orders)} of bin {cycles} are not within "
+                             f"{band_hz:.4g} Hz")
+    spurs = level.copy()
+    spurs[cycles - 1] = -np.inf
+    worst = int(np.argmax(spurs))
+    return {
+        "harmonics_dbc": {order: float(level[order * cycles - 1]) for order in orders},
+        "sfdr_dbc": float(-spurs[worst]),
+        "spur_hz": float(frequency[worst]),
+        "frequency": frequency,
+        "level": level,
+    }
+
+
 # register lines of the lines-driven core
 
 def line_levels(code):

@@ -188,6 +188,11 @@ machine):
 five corners of the lock (the bench has no row, so `signoff run` leaves it
 out).
 
+`make sine` drives dac_core on the extracted ladder and the model with the same
+full-scale sine of about 100 kHz at the five corners of the lock, and writes
+the SFDR and harmonics of both to build/sine/table.md. This bench has no row
+either.
+
 `make flow` runs the decoder through the kit's stock OpenROAD flow, as the
 decoder_flow bench does. `make datasheet-plots` runs the linearity, step, loop,
 noise and model benches at tt with nominal devices and redraws the datasheet's
