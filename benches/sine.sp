@@ -43,8 +43,9 @@ xcload out 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5
 * gear integration
 .option method=gear
 
-* on a record of 13 cycles in 128 updates at tt, reltol 1e-4 or steps of up to 20 ns moved h2 to h4
-* by 1.3 to 3.4 db against a run at reltol 1e-6 with 2 ns steps, and these settings by 0.3 db at most
+* at tt these settings moved the sfdr and h2 to h5 by 0.7 db at most against reltol 1e-6 with steps
+* of up to 0.5 ns (11 cycles in 116 updates), where reltol 1e-4 or 20 ns steps moved h2 to h4 by up to
+* 3.4 db against reltol 1e-6 with 2 ns steps (13 cycles in 128 updates)
 .options reltol=1e-5 vntol=1e-7
 
 * the extracted ladder has thousands of rc pieces, which klu solves faster
