@@ -9,36 +9,52 @@ module dac_model (
     localparam real VREF = 1.0;
     localparam real LSB = VREF / 1024.0;
     localparam real STEP_NS = 1.0;
+    localparam int COUNT = 32;
 
-    real v_zero;
+    real v_zero, bow, bit_delay;
     real w_t [15];
     real w_b [6];
     real slew_rise, slew_fall;
-    real tau_rise, tau_fall;
+
+    // time constants at midscale, with their slope and curvature against the output's level
+    real tau_rise, slope_rise, curve_rise;
+    real tau_fall, slope_fall, curve_fall;
+    real midscale;
+
+    // each change of the lines reaches the output when it is made, the bits' bit_delay later
+    logic [14:0] segments_seen;
+    logic [5:0] bits_seen;
+    real segments_at, bits_at;
     real target;
-    logic [20:0] lines;
-    bit summed = 1'b0;
+    bit started = 1'b0;
 
     // ideal transfer, 1.4 v at code 0 and one lsb a code below it
     initial begin
         v_zero = 1.4 * VREF;
+        bow = 0.0;
+        bit_delay = 0.0;
         for (int i = 0; i < 15; i++) w_t[i] = 64.0 * LSB;
         for (int i = 0; i < 6; i++) w_b[i] = (2.0 ** i) * LSB;
         slew_rise = 0.0;
         slew_fall = 0.0;
         tau_rise = 0.0;
+        slope_rise = 0.0;
+        curve_rise = 0.0;
         tau_fall = 0.0;
+        slope_fall = 0.0;
+        curve_fall = 0.0;
         read_params();
+        midscale = code_level(512);
         out = v_zero;
     end
 
     // parameter file, one "name value" pair a line, in volts, volts per microsecond and nanoseconds
-    // every one of the 26 parameters must be given exactly once
+    // every one of the parameters must be given exactly once
     task automatic read_params;
         string path, name;
         int fd, index, slot, count;
         real value;
-        bit given [26];
+        bit given [COUNT];
         if (!$value$plusargs("dac_params=%s", path)) return;
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "dac_model: cannot open %s", path);
@@ -53,64 +69,121 @@ module dac_model (
             end else if ($sscanf(name, "w_b%d", index) == 1 && index >= 0 && index < 6 && name == $sformatf("w_b%0d", index)) begin
                 w_b[index] = value;
                 slot = 16 + index;
+            end else if (name == "bow_v") begin
+                bow = value;
+                slot = 22;
+            end else if (name == "bit_delay_ns") begin
+                bit_delay = value;
+                slot = 23;
             end else if (name == "slew_rise_v_per_us") begin
                 slew_rise = value;
-                slot = 22;
+                slot = 24;
             end else if (name == "slew_fall_v_per_us") begin
                 slew_fall = value;
-                slot = 23;
+                slot = 25;
             end else if (name == "tau_rise_ns") begin
                 tau_rise = value;
-                slot = 24;
+                slot = 26;
+            end else if (name == "tau_rise_slope_ns_per_v") begin
+                slope_rise = value;
+                slot = 27;
+            end else if (name == "tau_rise_curve_ns_per_v2") begin
+                curve_rise = value;
+                slot = 28;
             end else if (name == "tau_fall_ns") begin
                 tau_fall = value;
-                slot = 25;
+                slot = 29;
+            end else if (name == "tau_fall_slope_ns_per_v") begin
+                slope_fall = value;
+                slot = 30;
+            end else if (name == "tau_fall_curve_ns_per_v2") begin
+                curve_fall = value;
+                slot = 31;
             end else $fatal(1, "dac_model: unknown parameter %s in %s", name, path);
             if (given[slot]) $fatal(1, "dac_model: %s given twice in %s", name, path);
             given[slot] = 1'b1;
             count++;
         end
         if (!$feof(fd)) $fatal(1, "dac_model: unreadable line after %0d parameters in %s", count, path);
-        if (count != 26) $fatal(1, "dac_model: %0d parameters in %s, 26 expected", count, path);
+        if (count != COUNT) $fatal(1, "dac_model: %0d parameters in %s, %0d expected", count, path, COUNT);
+        if (bit_delay < 0.0) $fatal(1, "dac_model: bit_delay_ns of %g in %s, the bits cannot lead", bit_delay, path);
         $fclose(fd);
     endtask
 
-    // settled output: v_zero less the weight of every line that is high
+    // settled output: v_zero less the weight of every line that is high, and less the bow,
+    // parabolic in the share x of full scale and bow below the chord at midscale
     function automatic real settled(logic [14:0] segments, logic [5:0] bits);
-        real level;
-        level = v_zero;
-        for (int i = 0; i < 15; i++) if (segments[i]) level -= w_t[i];
-        for (int i = 0; i < 6; i++) if (bits[i]) level -= w_b[i];
-        return level;
-    endfunction
-
-    // out moves by min(slew, error / tau) toward the target, with the
-    // rising and falling edges apart. Each step is solved exactly: a straight
-    // slew until the error is slew * tau, then an exponential with tau.
-    function automatic real approach(real start, real goal, real dt_ns, real slew, real tau);
-        real error, linear_part, slew_ns, remaining;
-        error = goal - start;
-        if (tau <= 0.0) return goal;
-        if (slew <= 0.0) return goal - error * $exp(-dt_ns / tau);
-        slew_ns = slew * 1e-3;
-        linear_part = (error > 0.0 ? error : -error) - slew_ns * tau;
-        if (linear_part <= 0.0) return goal - error * $exp(-dt_ns / tau);
-        if (linear_part >= slew_ns * dt_ns)
-            return start + (error > 0.0 ? 1.0 : -1.0) * slew_ns * dt_ns;
-        remaining = dt_ns - linear_part / slew_ns;
-        error = (error > 0.0 ? 1.0 : -1.0) * slew_ns * tau;
-        return goal - error * $exp(-remaining / tau);
-    endfunction
-
-    always #(STEP_NS) begin
-        // the lines are summed again only when one has moved, which makes a long run eight times faster
-        if (!summed || {t, b} !== lines) begin
-            lines = {t, b};
-            target = settled(t, b);
-            summed = 1'b1;
+        real drop, full, x;
+        drop = 0.0;
+        full = 0.0;
+        for (int i = 0; i < 15; i++) begin
+            full += w_t[i];
+            if (segments[i]) drop += w_t[i];
         end
-        if (target > out) out = approach(out, target, STEP_NS, slew_rise, tau_rise);
-        else out = approach(out, target, STEP_NS, slew_fall, tau_fall);
+        for (int i = 0; i < 6; i++) begin
+            full += w_b[i];
+            if (bits[i]) drop += w_b[i];
+        end
+        x = drop / full;
+        return v_zero - drop - 4.0 * bow * x * (1.0 - x);
+    endfunction
+
+    function automatic real code_level(int code);
+        logic [14:0] segments;
+        for (int i = 0; i < 15; i++) segments[i] = (code >> 6) > i;
+        return settled(segments, code[5:0]);
+    endfunction
+
+    // out moves at slew * tanh(error / (slew * tau)): error / tau for a small error, slew for a
+    // large one. Each step is solved exactly, sinh(error / (slew * tau)) decays with tau.
+    function real approach(input real start, input real goal, input real dt_ns, input real slew, input real tau);
+        real error, scale;
+        error = start - goal;
+        if (tau <= 0.0) return goal;
+        if (slew <= 0.0) return goal + error * $exp(-dt_ns / tau);
+        scale = slew * 1e-3 * tau;
+
+        // sinh overflows far beyond any real step, where the rate is the slew to 1e-100
+        if (error > 200.0 * scale) return start - slew * 1e-3 * dt_ns;
+        if (error < -200.0 * scale) return start + slew * 1e-3 * dt_ns;
+        return goal + scale * $asinh($sinh(error / scale) * $exp(-dt_ns / tau));
+    endfunction
+
+    task advance(input real dt_ns);
+        real offset;
+        if (dt_ns <= 0.0) return;
+        offset = out - midscale;
+        if (target > out) out = approach(out, target, dt_ns, slew_rise, tau_rise + (slope_rise + curve_rise * offset) * offset);
+        else out = approach(out, target, dt_ns, slew_fall, tau_fall + (slope_fall + curve_fall * offset) * offset);
+    endtask
+
+    always @(t) segments_at = $realtime;
+    always @(b) bits_at = $realtime + bit_delay;
+
+    // a step that a change reaches is split at that instant, and the lines are summed again only
+    // when one has moved, which makes a long run eight times faster
+    always #(STEP_NS) begin
+        real done;
+        done = $realtime - STEP_NS;
+        if (!started) begin
+            segments_seen = t;
+            bits_seen = b;
+            target = settled(t, b);
+            started = 1'b1;
+        end
+        if (segments_seen !== t && segments_at <= $realtime) begin
+            advance(segments_at - done);
+            if (segments_at > done) done = segments_at;
+            segments_seen = t;
+            target = settled(segments_seen, bits_seen);
+        end
+        if (bits_seen !== b && bits_at <= $realtime) begin
+            advance(bits_at - done);
+            if (bits_at > done) done = bits_at;
+            bits_seen = b;
+            target = settled(segments_seen, bits_seen);
+        end
+        advance($realtime - done);
     end
 
 endmodule

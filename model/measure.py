@@ -12,14 +12,17 @@ from wavetable import BenchDataError  # noqa: E402
 SEGMENTS = 15
 BITS = 6
 LINES = [f"t{index}" for index in range(SEGMENTS)] + [f"b{index}" for index in range(BITS)]
-PARAMETERS = (["v_zero"] + [f"w_{line}" for line in LINES]
-              + ["slew_rise_v_per_us", "slew_fall_v_per_us", "tau_rise_ns", "tau_fall_ns"])
+SENSES = ("rise", "fall")
+TAU_TERMS = ("ns", "slope_ns_per_v", "curve_ns_per_v2")
+PARAMETERS = (["v_zero"] + [f"w_{line}" for line in LINES] + ["bow_v", "bit_delay_ns"]
+              + [f"slew_{sense}_v_per_us" for sense in SENSES]
+              + [f"tau_{sense}_{term}" for sense in SENSES for term in TAU_TERMS])
 
 LADDER_COLUMNS = ("run", "base", "line", "vcm", "s", "out", "drawn", "feedback")
 LADDER_BASE = [0] * 22 + [1] * 22 + [0, 0]
 LADDER_LINE = list(range(-1, 21)) * 2 + [100, 101]
 OTA_COLUMNS = ("point", "target", "out", "input")
-STEP_COLUMNS = ("time", "v(drive)", "v(out)")
+STEP_COLUMNS = ("time", "v(update)", "v(vdd)", "v(out)")
 TRACE_COLUMNS = ("update", "time_ns", "out")
 CORE_COLUMNS = ("time", "v(update)", "v(vdd)", "v(out)") + tuple(f"v({line})" for line in LINES)
 
@@ -31,11 +34,22 @@ LINE_EDGE_S = 1e-9
 # a line read within a tenth of vdd of a rail
 RAIL_SHARE = 0.1
 
-# the tail is fitted from about 2 lsb down to 0.2 lsb, past the ringing after the overshoot
-SLEW_SPAN = (0.25, 0.75)
-TAIL_UPPER_V = 2e-3
-TAIL_LOWER_V = 0.2e-3
-TAIL_POINTS = 5
+# steps of the loop: every segment line alone, up from code 32 to 992 and back down, five
+# segments each way about midscale (the largest step of a full-scale 100 khz sine), and bit b5
+# each way about midscale, which is code 512
+MIDSCALE = 512
+STAIR = [32 + 64 * index for index in range(SEGMENTS + 1)]
+SLEW_CODES = (352, 672)
+BIT_CODES = (MIDSCALE, MIDSCALE + 32)
+STEP_CODES = (STAIR + STAIR[-2::-1] + [SLEW_CODES[0], SLEW_CODES[1], SLEW_CODES[0]]
+              + [BIT_CODES[0], BIT_CODES[1], BIT_CODES[0]])
+STEP_POINTS = 50
+# a step counts as settled when its last fifth stays within this share of its swing
+SETTLED_SHARE = 1e-3
+UNSLEWED = 1e-4
+# bits that lead the segments by up to this are taken as arriving with them
+BIT_LEAD_NS = 0.1
+FIT_ROUNDS = 6
 
 
 def finite(value, what):
@@ -101,88 +115,149 @@ def closed_loop(block, ota):
 
     # out = out_ideal + noise_gain * (offset - out / gain), solved for out
     scale = 1.0 / (1.0 + noise_gain / ota["gain"])
+    # a bow parabolic in the share of full scale sags an eighth of itself below the chord at midscale
     return {
         "v_zero": (block["v_zero"] + noise_gain * ota["offset"]) * scale,
         "weights": block["weights"] * scale,
+        "bow_v": block["bow"] / 8.0 * scale,
         "noise_gain": noise_gain,
     }
 
 
-# slew and time constants of the full-scale step
+# time constants and slews of the loop's steps
 
-def drive_edges(time, drive):
-    low, high = drive.min(), drive.max()
-    if high - low < 0.1:
-        raise BenchDataError("the step's drive never switches")
-    middle = 0.5 * (low + high)
-    above = drive > middle
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    fraction = (middle - drive[index]) / (drive[index + 1] - drive[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+# each step's area over its swing: the time constant of a first-order step, whatever its shape
+def step_areas(table, codes, lsb):
+    time, out = table["time"], table["v(out)"]
+    vdd = float(np.median(table["v(vdd)"]))
+    if not vdd > 0:
+        raise BenchDataError(f"vdd is {vdd:.4g} V")
+    edges = crossings(time, table["v(update)"], 0.5 * vdd)
+    if edges.size != len(codes) + 1:
+        raise BenchDataError(f"{edges.size} update edges for {len(codes)} steps, {len(codes) + 1} expected")
 
-
-def first_index(condition, what):
-    hits = np.nonzero(condition)[0]
-    if hits.size == 0:
-        raise BenchDataError(what)
-    return hits[0]
-
-
-def fit_slew(time, out, initial, final):
-    share = (out - initial) / (final - initial)
-    start = first_index(share >= SLEW_SPAN[0], "the output never starts to slew")
-    stop = start + first_index(share[start:] >= SLEW_SPAN[1], "the output never ends its slew")
-    if stop - start < 3:
-        raise BenchDataError("too few points in the slewing part of the step")
-    slope = np.polyfit(time[start:stop + 1], out[start:stop + 1], 1)[0]
-    return abs(slope) * 1e-6
-
-
-def fit_tau(time, out, final):
-    error = np.abs(out - final)
-    outside = np.nonzero(error > TAIL_UPPER_V)[0]
-    if outside.size == 0:
-        raise BenchDataError("the step never leaves the tail's upper bound")
-    start = outside[-1] + 1
-    stop = start + first_index(error[start:] < TAIL_LOWER_V, "the step never settles into the tail's lower bound")
-    if stop - start < TAIL_POINTS:
-        raise BenchDataError(f"{stop - start} points in the tail of the step, {TAIL_POINTS} needed")
-    if time[stop] > time[0] + 0.8 * (time[-1] - time[0]):
-        raise BenchDataError("the output is still moving at the end of the step's window")
-    slope = np.polyfit(time[start:stop], np.log(error[start:stop]), 1)[0]
-    if not slope < 0:
-        raise BenchDataError("the tail of the step does not decay")
-    return -1e9 / slope
+    moves = np.abs(np.diff(np.concatenate(([RESET_CODE], codes))))
+    start, end, tau = [], [], []
+    for index, (begin, stop) in enumerate(zip(edges[:-1], edges[1:] - SAMPLE_LEAD)):
+        inside = (time > begin) & (time < stop)
+        if np.count_nonzero(inside) < STEP_POINTS:
+            raise BenchDataError(f"step {index} holds {np.count_nonzero(inside)} points, {STEP_POINTS} needed")
+        grid = np.concatenate(([begin], time[inside], [stop]))
+        wave = np.interp(grid, time, out)
+        swing = wave[-1] - wave[0]
+        if abs(swing) < 0.5 * moves[index] * lsb:
+            raise BenchDataError(f"step {index} moves the output {1e3 * swing:.2f} mV for "
+                                 f"{moves[index]} codes")
+        tail = grid > begin + 0.8 * (stop - begin)
+        if np.max(np.abs(wave[tail] - wave[-1])) > SETTLED_SHARE * abs(swing):
+            raise BenchDataError(f"step {index} is still moving at the end of its update")
+        start.append(wave[0])
+        end.append(wave[-1])
+        tau.append(1e9 * np.trapezoid(wave[-1] - wave, grid) / swing)
+    return {"start": np.array(start), "end": np.array(end), "tau_ns": finite(np.array(tau), "a step's area")}
 
 
-def step_parameters(table):
-    time, drive, out = table["time"], table["v(drive)"], table["v(out)"]
-    edges = drive_edges(time, drive)
-    bounds = list(edges) + [time[-1]]
+# a step whose rate is slew * tanh(error / (slew * tau)) has the area of a first-order step
+# with tau times this ratio, where u is the swing over slew * tau
+def area_ratio(u):
+    if not u > 0:
+        return 1.0
+    w = np.linspace(0.0, u, 401)
+    integrand = np.ones_like(w)
+    integrand[1:] = w[1:] / np.tanh(w[1:])
+    return float(np.trapezoid(integrand, w) / u)
+
+
+# a step whose area ratio is within UNSLEWED of 1 is taken as not slewing at all
+def ratio_swing(ratio):
+    if not ratio > 1.0 + UNSLEWED:
+        return 0.0
+    low, high = 0.0, 1.0
+    while area_ratio(high) < ratio:
+        high *= 2.0
+        if high > 1e4:
+            raise BenchDataError(f"no slew gives an area ratio of {ratio:.4g}")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if area_ratio(middle) < ratio:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def step_index(before, after):
+    previous = [RESET_CODE] + STEP_CODES[:-1]
+    for index, pair in enumerate(zip(previous, STEP_CODES)):
+        if pair == (before, after):
+            return index
+    raise BenchDataError(f"no step from code {before} to {after}")
+
+
+# time constant against level, as its value at midscale, slope and curvature
+def tau_terms(levels, taus, midscale):
+    curve, slope, value = np.polyfit(np.asarray(levels) - midscale, taus, 2)
+    return value, slope, curve
+
+
+# every segment line alone each way gives the time constants against level, smoothed into a
+# quadratic because each line carries a little delay of its own. The five-segment step, against
+# the single steps of its own lines, gives the slew, and each fit is corrected for the other in
+# turn. Bit b5's step, against the steps of the two lines about it, gives how much later the bits
+# arrive.
+def step_parameters(steps):
+    start, end, tau = steps["start"], steps["end"], steps["tau_ns"]
+    if tau.size != len(STEP_CODES):
+        raise BenchDataError(f"{tau.size} steps, {len(STEP_CODES)} expected")
+    low, high = SLEW_CODES
+    small = {"fall": [step_index(code, code + 64) for code in STAIR[:-1]],
+             "rise": [step_index(code + 64, code) for code in STAIR[:-1]]}
+    large = {"fall": step_index(low, high), "rise": step_index(high, low)}
+    bit = {"fall": step_index(*BIT_CODES), "rise": step_index(*BIT_CODES[::-1])}
+    for sense in SENSES:
+        for index in small[sense] + [large[sense], bit[sense]]:
+            if (end[index] > start[index]) != (sense == "rise"):
+                raise BenchDataError(f"step {index} does not {sense}")
+    midscale = end[bit["rise"]]
+    large_lines = list(range(low >> 6, high >> 6))
+    # lines by level, lowest first
+    bit_lines = [BIT_CODES[0] >> 6, (BIT_CODES[0] >> 6) - 1]
+
     figures = {}
-    for edge, end in zip(bounds[:-1], bounds[1:]):
-        window = (time >= edge) & (time <= end - 0.02 * (end - edge))
-        if np.count_nonzero(window) < 20:
-            raise BenchDataError(f"the window after the edge at {edge * 1e9:.1f} ns is too short")
-        initial = np.interp(edge, time, out)
-        final = out[window][-1]
-        if abs(final - initial) < 0.5:
-            raise BenchDataError(f"the output moves {abs(final - initial):.3f} V after the edge "
-                                 f"at {edge * 1e9:.1f} ns, not full scale")
-        sense = "rise" if final > initial else "fall"
-        if f"slew_{sense}_v_per_us" in figures:
-            raise BenchDataError(f"more than one {sense} of the output")
-        figures[f"slew_{sense}_v_per_us"] = fit_slew(time[window], out[window], initial, final)
-        figures[f"tau_{sense}_ns"] = fit_tau(time[window], out[window], final)
-    if len(figures) != 4:
-        raise BenchDataError("the step needs one rising and one falling output")
+    swing = np.abs(end - start)
+    delays = []
+    for sense in SENSES:
+        taus = tau[small[sense]].copy()
+        slew = 0.0
+        big = large[sense]
+        for _ in range(FIT_ROUNDS):
+            own = np.mean(taus[large_lines])
+            u = ratio_swing(tau[big] / own)
+            slew = swing[big] / (u * own) if u > 0 else 0.0
+            u = swing[small[sense]] / (slew * taus) if slew > 0 else np.zeros(taus.size)
+            taus = tau[small[sense]] / np.array([area_ratio(value) for value in u])
+        figures[f"slew_{sense}_v_per_us"] = 1e3 * slew
+        levels = 0.5 * (start + end)[small[sense]]
+        for term, value in zip(TAU_TERMS, tau_terms(levels, taus, midscale)):
+            figures[f"tau_{sense}_{term}"] = float(value)
+
+        # a delayed first-order step's area is its delay plus its time constant, here the one of
+        # the two lines about it, interpolated to its level
+        step = bit[sense]
+        local = np.interp(0.5 * (start[step] + end[step]), levels[bit_lines], taus[bit_lines])
+        u = swing[step] / (slew * local) if slew > 0 else 0.0
+        delays.append(tau[step] - local * area_ratio(u))
+    delay = float(np.mean(delays))
+    if delay < -BIT_LEAD_NS:
+        raise BenchDataError(f"bit b5 arrives {-delay:.3g} ns before the segments")
+    figures["bit_delay_ns"] = max(delay, 0.0)
     return figures
 
 
 # parameter file of the real-number model
 
 def model_parameters(loop, step):
-    values = {"v_zero": loop["v_zero"]}
+    values = {"v_zero": loop["v_zero"], "bow_v": loop["bow_v"]}
     values.update({f"w_{line}": weight for line, weight in zip(LINES, loop["weights"])})
     values.update(step)
     return {name: float(values[name]) for name in PARAMETERS}

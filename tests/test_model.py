@@ -112,57 +112,167 @@ class Comparison(unittest.TestCase):
             measure.compare(self.codes, self.transistor(), model, LSB)
 
 
-def model_edge(time, start, begin, end, slew, tau):
-    # slew at a constant rate until the error is slew * tau, then decay with tau
-    swing = abs(end - begin)
-    sense = 1.0 if end > begin else -1.0
-    knee = start + max(swing - slew * tau, 0.0) / slew
-    age = time - start
-    linear = begin + sense * slew * age
-    tail = end - sense * slew * tau * np.exp(-(time - knee) / tau)
-    return np.where(time < start, begin, np.where(time < knee, linear, tail))
+def tanh_edge(time, begin, end, slew, tau):
+    # rate slew * tanh(error / (slew * tau)), solved exactly
+    error = begin - end
+    if slew == 0:
+        return end + error * np.exp(-time / tau)
+    scale = slew * tau
+    return end + scale * np.arcsinh(np.sinh(error / scale) * np.exp(-time / tau))
 
 
-def step_table(fall, rise, fall_first=True):
-    time = np.arange(0, 2.1e-6, 0.5e-9)
-    first, second = 100e-9, 1100e-9
-    drive = np.where((time >= first) & (time < second), 1.8, 0.0)
-    high, low = 1.398, 0.402
-    if fall_first:
-        out = np.where(time < second, model_edge(time, first, high, low, *fall),
-                       model_edge(time, second, low, high, *rise))
-    else:
-        out = np.where(time < second, model_edge(time, first, low, high, *rise),
-                       model_edge(time, second, high, low, *fall))
-    return {"time": time, "v(drive)": drive, "v(out)": out}
+def ideal_level(code):
+    return 1.4 - code * LSB
+
+
+def steps_table(tau_rise, tau_fall, slew_rise, slew_fall, codes=None, bit_delay=0.0, bit_tau=None):
+    # every step of the deck at the model's rate, slew * tanh(error / (slew * tau)) with tau at the
+    # output's level (taus as functions of level in v), solved exactly for each 0.5 ns; a step of the
+    # bits alone bit_delay late, or with bit_tau where that is given
+    codes = measure.STEP_CODES if codes is None else codes
+    step = 0.5e-9
+    time = np.arange(0, measure.FIRST_UPDATE_S + len(codes) * 1e-6 + 0.1e-6, step)
+    corners = np.array(measure.update_waveform(len(codes)), dtype=float)
+    update = 1.8 * np.interp(time, corners[:, 0], corners[:, 1])
+    out = np.full(time.size, ideal_level(measure.RESET_CODE))
+    previous = measure.RESET_CODE
+    for index, code in enumerate(codes):
+        # the output leaves where the marker's 1 ns edge crosses half vdd
+        edge = measure.FIRST_UPDATE_S + index * 1e-6 + 0.5e-9
+        end = ideal_level(code)
+        rising = end > ideal_level(previous)
+        tau = tau_rise if rising else tau_fall
+        if previous >> 6 == code >> 6:
+            edge += bit_delay
+            tau = (lambda level: bit_tau) if bit_tau else tau
+        slew = slew_rise if rising else slew_fall
+        # each update runs on past the next one's edge, which then takes over
+        first = int(round(edge / step))
+        last = time.size if index == len(codes) - 1 else min(time.size, first + int(1.02e-6 / step))
+        level = out[first]
+        for position in range(first + 1, last):
+            level = tanh_edge(step, level, end, slew, tau(level))
+            out[position] = level
+        previous = code
+    return {"time": time, "v(update)": update, "v(vdd)": np.full(time.size, 1.8), "v(out)": out}
+
+
+def fit_steps(table):
+    return measure.step_parameters(measure.step_areas(table, measure.STEP_CODES, LSB))
+
+
+class AreaRatio(unittest.TestCase):
+    def test_small_and_large_swings(self):
+        self.assertEqual(measure.area_ratio(0.0), 1.0)
+        self.assertAlmostEqual(measure.area_ratio(0.1), 1 + 0.01 / 9, places=6)
+        # the slewing limit, u / 2 + pi^2 / (12 u)
+        self.assertAlmostEqual(measure.area_ratio(8.0), 4.0 + math.pi**2 / 96, places=4)
+
+    def test_area_of_a_tanh_step(self):
+        time = np.arange(0, 3e-6, 0.1e-9)
+        wave = tanh_edge(time, 0.0, 0.5, 4e6, 50e-9)
+        area = np.trapezoid(0.5 - wave, time) / 0.5
+        self.assertAlmostEqual(area / 50e-9, measure.area_ratio(0.5 / (4e6 * 50e-9)), places=4)
+
+    def test_inverse(self):
+        for u in (0.05, 0.7, 3.0):
+            self.assertAlmostEqual(measure.ratio_swing(measure.area_ratio(u)), u, places=6)
+        self.assertEqual(measure.ratio_swing(1.0), 0.0)
+        self.assertEqual(measure.ratio_swing(1.00001), 0.0)
+        self.assertEqual(measure.ratio_swing(0.98), 0.0)
 
 
 class StepFits(unittest.TestCase):
-    fall = (5e6, 40e-9)
-    rise = (8e6, 25e-9)
+    midscale = ideal_level(measure.MIDSCALE)
 
-    def check(self, figures):
-        self.assertAlmostEqual(figures["slew_fall_v_per_us"], 5.0, delta=0.05)
-        self.assertAlmostEqual(figures["slew_rise_v_per_us"], 8.0, delta=0.08)
-        self.assertAlmostEqual(figures["tau_fall_ns"], 40.0, delta=0.4)
-        self.assertAlmostEqual(figures["tau_rise_ns"], 25.0, delta=0.25)
+    def check(self, figures, tau_rise, tau_fall, slew_rise, slew_fall, bit_delay=0.0):
+        # terms of a quadratic in level from values at midscale and 0.4 v either side
+        for sense, tau in (("rise", tau_rise), ("fall", tau_fall)):
+            low, middle, high = (1e9 * tau(self.midscale + offset) for offset in (-0.4, 0.0, 0.4))
+            self.assertAlmostEqual(figures[f"tau_{sense}_ns"], middle, delta=0.05)
+            self.assertAlmostEqual(figures[f"tau_{sense}_slope_ns_per_v"], (high - low) / 0.8, delta=0.1)
+            self.assertAlmostEqual(figures[f"tau_{sense}_curve_ns_per_v2"], (high + low - 2 * middle) / 0.32,
+                                   delta=0.3)
+        # the slew fit takes the mean time constant over the large step's path, within 2 %
+        self.assertAlmostEqual(figures["slew_rise_v_per_us"], 1e-6 * slew_rise, delta=0.02 * 1e-6 * slew_rise)
+        self.assertAlmostEqual(figures["slew_fall_v_per_us"], 1e-6 * slew_fall, delta=0.02 * 1e-6 * slew_fall)
+        self.assertAlmostEqual(figures["bit_delay_ns"], 1e9 * bit_delay, delta=0.02)
 
-    def test_fall_then_rise(self):
-        self.check(measure.step_parameters(step_table(self.fall, self.rise)))
+    def test_exponentials_give_their_taus(self):
+        def rise(level):
+            return 80e-9
+        def fall(level):
+            return 70e-9
+        figures = fit_steps(steps_table(rise, fall, 0, 0))
+        self.check(figures, rise, fall, 0, 0)
 
-    def test_rise_then_fall(self):
-        self.check(measure.step_parameters(step_table(self.fall, self.rise, fall_first=False)))
+    def test_level_dependence_in_both_orders(self):
+        for slope in (10e-9, -10e-9):
+            with self.subTest(slope=slope):
+                def rise(level):
+                    return 80e-9 + slope * (level - 0.9)
+                def fall(level):
+                    return 78e-9 - 0.5 * slope * (level - 0.9) + 20e-9 * (level - 0.9) ** 2
+                self.check(fit_steps(steps_table(rise, fall, 12e6, 9e6)), rise, fall, 12e6, 9e6)
+
+    def test_slews_in_both_orders(self):
+        for slews in ((12e6, 6e6), (6e6, 12e6)):
+            with self.subTest(slews=slews):
+                def tau(level):
+                    return 100e-9
+                self.check(fit_steps(steps_table(tau, tau, *slews)), tau, tau, *slews)
+
+    def test_bit_delay(self):
+        def rise(level):
+            return 60e-9
+        def fall(level):
+            return 58e-9 + 4e-9 * (level - 0.9)
+        for delay in (1.5e-9, 3e-9):
+            with self.subTest(delay=delay):
+                figures = fit_steps(steps_table(rise, fall, 20e6, 12e6, bit_delay=delay))
+                self.check(figures, rise, fall, 20e6, 12e6, bit_delay=delay)
+
+    def test_bits_ahead_of_the_segments_fail(self):
+        def tau(level):
+            return 60e-9
+        with self.assertRaises(BenchDataError):
+            fit_steps(steps_table(tau, tau, 20e6, 12e6, bit_tau=57e-9))
+        self.assertAlmostEqual(fit_steps(steps_table(tau, tau, 20e6, 12e6, bit_tau=59.95e-9))["bit_delay_ns"], 0.0)
+
+    def test_garbled_or_missing_table_fails(self):
+        with self.assertRaises(BenchDataError):
+            read_table(CASES / "model_steps_garbled.txt", measure.STEP_COLUMNS)
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(BenchDataError):
+            read_table(Path(folder) / "loop_steps.txt", measure.STEP_COLUMNS)
+
+    def test_missing_update_fails(self):
+        def tau(level):
+            return 80e-9
+        table = steps_table(tau, tau, 0, 0, codes=measure.STEP_CODES[:-1])
+        with self.assertRaises(BenchDataError):
+            measure.step_areas(table, measure.STEP_CODES, LSB)
 
     def test_still_moving_fails(self):
-        table = step_table((50e6, 150e-9), self.rise)
+        def tau(level):
+            return 300e-9
         with self.assertRaises(BenchDataError):
-            measure.step_parameters(table)
+            fit_steps(steps_table(tau, tau, 0, 0))
 
     def test_no_step_fails(self):
-        table = step_table(self.fall, self.rise)
+        def tau(level):
+            return 80e-9
+        table = steps_table(tau, tau, 0, 0)
         table["v(out)"] = np.full_like(table["time"], 0.9)
         with self.assertRaises(BenchDataError):
-            measure.step_parameters(table)
+            fit_steps(table)
+
+    def test_steps_in_the_wrong_direction_fail(self):
+        def tau(level):
+            return 80e-9
+        table = steps_table(tau, tau, 0, 0)
+        table["v(out)"] = 1.8 - table["v(out)"]
+        with self.assertRaises(BenchDataError):
+            fit_steps(table)
 
 
 def ladder_table(vcm=0.7, rf=10e3, rth=9e3, droop=0.02):
@@ -222,12 +332,13 @@ class Amplifier(unittest.TestCase):
         self.assertLess(ota["residual"], 1e-9)
 
     def test_closed_loop(self):
-        block = {"rf": 10e3, "rth": 10e3, "v_zero": 1.4, "weights": np.array([0.0625, 0.001])}
+        block = {"rf": 10e3, "rth": 10e3, "v_zero": 1.4, "weights": np.array([0.0625, 0.001]), "bow": 0.8e-3}
         for offset in (1e-3, -1e-3):
             loop = measure.closed_loop(block, {"offset": offset, "gain": 2000.0})
             self.assertAlmostEqual(loop["noise_gain"], 2.0)
             self.assertAlmostEqual(loop["v_zero"], (1.4 + 2 * offset) / 1.001, places=12)
             np.testing.assert_allclose(loop["weights"], block["weights"] / 1.001, rtol=1e-12)
+            self.assertAlmostEqual(loop["bow_v"], 0.1e-3 / 1.001, places=12)
 
     def test_positive_feedback_fails(self):
         with self.assertRaises(BenchDataError):
@@ -238,7 +349,7 @@ class ParameterFile(unittest.TestCase):
     def test_round_trip(self):
         values = measure.read_parameters(CASES / "model_params.txt")
         self.assertEqual(list(values), measure.PARAMETERS)
-        self.assertEqual(len(values), 26)
+        self.assertEqual(len(values), 32)
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "params.txt"
             measure.write_parameters(path, values)
@@ -255,7 +366,8 @@ class ParameterFile(unittest.TestCase):
         text = (CASES / "model_params.txt").read_text()
         with tempfile.TemporaryDirectory() as folder:
             for changed in (text.replace("w_t5", "w_t4"), text.replace("w_t5", "w_t15"),
-                            text + "w_t0 0.0625\n"):
+                            text + "w_t0 0.0625\n", text.replace("tau_rise_slope", "tau_rise_slop"),
+                            text.replace("tau_fall_curve_ns_per_v2", "tau_fall_ns")):
                 path = Path(folder) / "params.txt"
                 path.write_text(changed)
                 with self.assertRaises(BenchDataError):
@@ -263,7 +375,7 @@ class ParameterFile(unittest.TestCase):
 
     def test_incomplete_set_not_written(self):
         values = measure.read_parameters(CASES / "model_params.txt")
-        del values["tau_fall_ns"]
+        del values["tau_fall_curve_ns_per_v2"]
         with tempfile.TemporaryDirectory() as folder, self.assertRaises(BenchDataError):
             measure.write_parameters(Path(folder) / "params.txt", values)
 

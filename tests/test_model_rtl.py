@@ -18,14 +18,15 @@ CODES = [0, 1023, 64, 63, 512, 341]
 
 
 def expected(values, code):
-    level = values["v_zero"]
-    for index in range(15):
-        if code >> 6 > index:
-            level -= values[f"w_t{index}"]
-    for index in range(6):
-        if code >> index & 1:
-            level -= values[f"w_b{index}"]
-    return level
+    weights = [values[f"w_t{index}"] for index in range(15)] + [values[f"w_b{index}"] for index in range(6)]
+    drop = sum(weight for weight, level in zip(weights, measure.line_levels(code)) if level)
+    share = drop / sum(weights)
+    return values["v_zero"] - drop - 4 * values["bow_v"] * share * (1 - share)
+
+
+def tanh_edge(time, begin, end, slew, tau):
+    scale = slew * tau
+    return end + scale * np.arcsinh(np.sinh((begin - end) / scale) * np.exp(-time / tau))
 
 
 class ModelOnClockedCodes(unittest.TestCase):
@@ -59,23 +60,102 @@ class ModelOnClockedCodes(unittest.TestCase):
         np.testing.assert_allclose(table["out"], [expected(values, code) for code in CODES], atol=1e-9)
         np.testing.assert_allclose(table["time_ns"], 2490.5 + 1000 * np.arange(len(CODES)))
 
+    def parameters(self, values):
+        path = self.work / "params.txt"
+        measure.write_parameters(path, values)
+        return path
+
+    def test_bow(self):
+        # midscale sits about bow_v below the chord of codes 0 and 1023
+        values = measure.read_parameters(CASES / "model_params.txt")
+        values["bow_v"] = 2e-3
+        result, trace = self.run_model(self.parameters(values))
+        self.assertEqual(result.returncode, 0, result.stdout)
+        out = read_table(trace, measure.TRACE_COLUMNS, scale="time_ns")["out"]
+        np.testing.assert_allclose(out, [expected(values, code) for code in CODES], atol=1e-9)
+        share = sum(values[f"w_t{index}"] for index in range(8)) / (out[CODES.index(0)] - out[CODES.index(1023)])
+        chord = out[CODES.index(0)] + share * (out[CODES.index(1023)] - out[CODES.index(0)])
+        self.assertAlmostEqual(chord - out[CODES.index(512)], 2e-3, delta=2e-6)
+
     def test_slew_and_time_constant(self):
-        # 0 to 1023 falls at 5.5 V/us to within slew * tau = 0.11 V, then decays with 20 ns
-        result, trace = self.run_model(CASES / "model_params.txt", points=100)
+        # 0 to 1023 at a rate of 5.5 v/us * tanh(error / 0.11 v) with 20 ns at every level, from the
+        # clock edge at 2500.5 ns, each sample holding the output of the last whole nanosecond
+        values = measure.read_parameters(CASES / "model_params.txt")
+        values.update({"tau_fall_ns": 20.0, "tau_fall_slope_ns_per_v": 0.0, "tau_fall_curve_ns_per_v2": 0.0})
+        result, trace = self.run_model(self.parameters(values), points=100)
         self.assertEqual(result.returncode, 0, result.stdout)
         table = read_table(trace, measure.TRACE_COLUMNS, scale="time_ns")
-        values = measure.read_parameters(CASES / "model_params.txt")
-        fall = table["update"] == 1
-        time, out = table["time_ns"][fall] - 2500.5, table["out"][fall]
+        fall = (table["update"] == 1) & (table["time_ns"] > 2501.0)
+        time, out = table["time_ns"][fall] - 2501.0, table["out"][fall]
         start, end = expected(values, 0), expected(values, 1023)
+        wanted = tanh_edge(time, start, end, 5.5e-3, 20.0)
+        np.testing.assert_allclose(out, wanted, atol=1e-6)
+        # the first 100 ns are the slew, 0.55 v
         self.assertAlmostEqual(np.interp(100, time, out), start - 0.55, delta=0.006)
-        knee = (start - end - 0.11) / 5.5e-3
-        self.assertAlmostEqual(np.interp(knee + 40, time, out) - end, 0.11 * np.exp(-2), delta=0.002)
+
+    def test_time_constant_follows_level(self):
+        # one segment down and back near codes 896 and 128, no slew, falls of 22 ns at midscale and
+        # a slope of 8 ns/v in both orders with a curvature of 10 ns/v^2
+        codes = self.work / "levels.txt"
+        codes.write_text("864\n928\n864\n96\n160\n96\n")
+        values = measure.read_parameters(CASES / "model_params.txt")
+        values.update({"slew_rise_v_per_us": 0.0, "slew_fall_v_per_us": 0.0, "tau_fall_ns": 22.0,
+                       "tau_fall_curve_ns_per_v2": 10.0})
+        midscale = expected(values, 512)
+        for slope in (8.0, -8.0):
+            with self.subTest(slope=slope):
+                values["tau_fall_slope_ns_per_v"] = slope
+                trace = self.work / "levels_trace.txt"
+                subprocess.run(["vvp", "-n", str(self.binary), f"+codes={codes}", f"+trace={trace}", "+points=50",
+                                f"+dac_params={self.parameters(values)}"], check=True, capture_output=True)
+                table = read_table(trace, measure.TRACE_COLUMNS, scale="time_ns")
+                for update, code in ((1, 928), (4, 160)):
+                    out = table["out"][table["update"] == update]
+                    error = np.abs(out[:8] - out[-1])
+                    found = -20.0 / np.polyfit(np.arange(8), np.log(error), 1)[0]
+                    # the tail is read within a few mv of its final level
+                    offset = expected(values, code) - midscale
+                    self.assertAlmostEqual(found, 22.0 + slope * offset + 10.0 * offset**2, delta=0.2)
+
+    def test_bits_arrive_late(self):
+        # a segment step at 2500.5 ns and a step of b5 alone at 3500.5 ns, no slew, 20 ns everywhere
+        codes = self.work / "bits.txt"
+        codes.write_text("480\n544\n512\n")
+        values = measure.read_parameters(CASES / "model_params.txt")
+        values.update({"slew_rise_v_per_us": 0.0, "slew_fall_v_per_us": 0.0, "bit_delay_ns": 3.3})
+        for sense in ("rise", "fall"):
+            values.update({f"tau_{sense}_ns": 20.0, f"tau_{sense}_slope_ns_per_v": 0.0,
+                           f"tau_{sense}_curve_ns_per_v2": 0.0})
+        trace = self.work / "bits_trace.txt"
+        subprocess.run(["vvp", "-n", str(self.binary), f"+codes={codes}", f"+trace={trace}", "+points=100",
+                        f"+dac_params={self.parameters(values)}"], check=True, capture_output=True)
+        table = read_table(trace, measure.TRACE_COLUMNS, scale="time_ns")
+        for update, arrival in ((1, 2500.5), (2, 3500.5 + 3.3)):
+            with self.subTest(update=update):
+                begin, end = expected(values, [480, 544, 512][update - 1]), expected(values, [480, 544, 512][update])
+                chosen = (table["update"] == update) & (table["time_ns"] > arrival + 1)
+                # each sample holds the output of the last whole nanosecond
+                age = table["time_ns"][chosen] - 0.5 - arrival
+                np.testing.assert_allclose(table["out"][chosen], end + (begin - end) * np.exp(-age / 20.0), atol=1e-9)
 
     def test_garbled_or_short_parameters_fail(self):
         for name in ("model_params_garbled.txt", "model_params_short.txt"):
             with self.subTest(name=name):
                 result, trace = self.run_model(CASES / name)
+                self.assertNotEqual(result.returncode, 0)
+                self.assertIn("FATAL", result.stdout + result.stderr)
+
+    def test_unknown_or_repeated_parameter_fails(self):
+        text = (CASES / "model_params.txt").read_text()
+        path = self.work / "changed.txt"
+        for changed in (text.replace("tau_rise_slope", "tau_rise_slop"),
+                        text.replace("tau_fall_curve_ns_per_v2", "tau_fall_ns"),
+                        text.replace("tau_fall_slope_ns_per_v", "tau_fall_slope_ns_per_v_"),
+                        text.replace("bit_delay_ns 1.5", "bit_delay_ns -0.5"),
+                        text.replace("bow_v 0.0001\n", "") + "w_t0 0.0625\n"):
+            with self.subTest(changed=changed[-40:]):
+                path.write_text(changed)
+                result, _ = self.run_model(path)
                 self.assertNotEqual(result.returncode, 0)
                 self.assertIn("FATAL", result.stdout + result.stderr)
 
