@@ -231,15 +231,73 @@ Model bench's ladder operating points stepped gmin
    the linearity deck, brings it to 7 s and moves no current by more than
    4 pA.
 
-SFDR below the stretch row
-   The model's largest spur is the second harmonic, 65.5 dBc at tt, 59.3 dBc
-   at sf_cold and 56.4 dBc at ss_hot (CI run of commit 15f8528). The time
-   constants are fitted on the tails of full-scale steps, so the rising one is
-   the loop's at 1.4 V and the falling one its time constant at 0.4 V, and the
-   model applies each by direction across the whole swing. ff_cold, where the
-   two differ least (21.9 against 19.1 ns), reads 74.7 dBc, and a run outside
-   CI with the two set equal read 70.2 dBc at tt. The row is a stretch row and
-   stays listed in signoff/pending.
+Model's harmonics from the wrong mechanism
+   The model once took rising and falling time constants from the tails of
+   full-scale steps, which end at 1.4 V and 0.4 V. Its largest spur was then
+   the second harmonic (−56.4 dBc at ss_hot), where the transistors' was the
+   third, from slewing in the OTA's first stage. Since Cf was placed across Rf,
+   each update of a 100 kHz sine is close to a first-order step of 60 to
+   110 ns, and its harmonics come from differences of about a nanosecond
+   between steps. The area of a step over its swing, which is the time
+   constant of a first-order step, showed these differences at every corner:
+   rising steps 0.7 to 1.8 ns slower than falling ones, a time constant that
+   changes by 0.4 to 1.5 ns across the swing, an excess that grows with the
+   square of the step (0.8 ns at tt and 1.9 ns at ss_hot for 0.31 V, the
+   sine's largest step), and bit b5 arriving 1.2 to 2.3 ns after the segment lines.
+   Each segment line also carries up to 0.5 ns of its own, and a table of five
+   levels taken from five lines turned that into false curvature, which put
+   the model's third harmonic at ff_cold more than 3 dB from the transistors'.
+
+   The model now moves toward its target at slew · tanh(error / (slew · tau)),
+   solved exactly for each nanosecond. tau is a quadratic in the output's
+   level for each direction, the bits reach the output bit_delay_ns after the
+   segment lines, and the settled output sags an eighth of ladder_bow_lsb below
+   the chord at midscale. ``model/loop_steps.sp`` steps every segment line
+   alone in both directions, then five segments each way about midscale and
+   b5 each way. The quadratic is fitted over all fifteen lines. The slew is
+   fitted on the five-segment step against the single steps of its own five
+   lines, and the bits' delay on b5's step against the two lines about it, so
+   that the lines' own delays cancel.
+
+   The sine bench compares the model with dac_core on the same 512 updates
+   (``signoff sim signoff/dac.toml sine --corner C`` on commit 8fe5b34). Its
+   ideal codes alone put the third harmonic at −87.8 dBc, so at ff_cold both
+   third harmonics are at the record's own floor.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - SFDR, transistors / model (dBc)
+        - h2, transistors / model (dBc)
+        - h3, transistors / model (dBc)
+      * - tt
+        - 74.75 / 73.63
+        - −75.52 / −73.63
+        - −79.20 / −81.62
+      * - ss_cold
+        - 71.33 / 71.02
+        - −71.33 / −71.02
+        - −74.92 / −75.20
+      * - ss_hot
+        - 73.01 / 72.86
+        - −73.01 / −72.86
+        - −76.07 / −76.15
+      * - ff_cold
+        - 73.82 / 72.56
+        - −73.82 / −72.56
+        - −90.23 / −87.15
+      * - sf_cold
+        - 71.11 / 71.37
+        - −71.11 / −71.37
+        - −75.93 / −78.04
+
+   The model bench at tt took 86 s on commit 8fe5b34 against 49 s on commit
+   4a0ed88 (``signoff sim signoff/dac.toml model --corner tt -j 1``): 38 s
+   for the step deck against 10 s for the full-scale step, and 21 s against
+   12 s for the model's sine. The deck's steps of up to 5 ns at reltol 1e-4
+   moved every step's area by 0.04 to 0.07 ns against 2 ns at 1e-5, alike to
+   0.03 ns, and the model's harmonics by 0.4 dB at most (ff_cold).
 
 Run time
 --------
