@@ -63,7 +63,8 @@ rusage totiter traniter tranpoints rejected time loadtime factortime
 
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+* steps near the line edges can be 1e-14 s apart, so time is printed to full double precision
+option numdgt=15
 wrdata sine.txt v(update) v(vdd) v(out) v(xcore.s) v(xcore.vcm)
 .endc
 

@@ -10,12 +10,14 @@ the lower six bits drive a binary R-2R ladder. Every leg is 2R of res_high_po,
 switched between VREF and ground by an inverter supplied from VREF, and all 16
 branches sum into the virtual ground of a two-stage Miller OTA. Its feedback
 resistor equals the network's Thevenin resistance, so the gain is −1 about
-0.7 VREF.
+0.7 VREF. A feedback capacitor across Rf makes every update a first-order step
+of about Rf·Cf, so the OTA's pair stays within its linear range on the steps of
+a full-scale 100 kHz sine.
 
 ```
 code[9:0] ─► decoder ─► register ─21─► leg drivers ─► ladder ─► s ─┬─► ota(−) ─┬─► out ─► 10 pF
 clk, rst_n    (4 to 15)  (sky130_fd_sc_hd)  (vref)     (res_high_po) │   ota(+) ◄── vcm (0.7 vref divider)
-                                                                  └──── Rf ────┘     bias ─► ota
+                                                                  └── Rf ∥ Cf ──┘     bias ─► ota
              └──────── drawn core (layout/ladder.tcl): drivers, array, Rf, divider ────────┘
 ```
 
@@ -43,7 +45,7 @@ their schematic and gate netlists.
 | circuits/leg_driver.spice | leg_driver | pre-driver and output inverter on vref, low-threshold output pfet, about 400 Ω each side at tt, drawn by layout/leg_driver.tcl |
 | circuits/vcm_divider.spice | vcm_divider | 7 units over 3 units, 3.6 pF MIM decoupling |
 | circuits/ladder.spice | ladder | 22 drivers, 15 segment legs, 6-bit R-2R with its 2R termination, Rf of 8 units, divider, 2 dummies, drawn by layout/ladder.tcl |
-| circuits/ota.spice | ota | lvt pair 128/3.2 µm near weak inversion, pfet mirror, pfet common source, class-A sink, 3 pF Miller capacitor with a 4.5 kΩ nulling resistor |
+| circuits/ota.spice | ota | lvt pair 128/3.2 µm near weak inversion with 3.7 kΩ of degeneration a side and a 36 µA tail, pfet mirror, pfet common source, class-A sink, 1.5 pF Miller capacitor with a 4.5 kΩ nulling resistor, 5.5 pF feedback capacitor Cf from the summing node to its own port fb |
 | circuits/bias.spice | bias | res_high_po from vdd into a diode nfet, mirrored to about 12 µA |
 | circuits/dac.spice | dac, dac_core | dac is the decoder netlist beside dac_core, which holds the ladder, ota and bias with the register's 21 lines as ports |
 | rtl/decoder.sv | decoder | thermometer decoder of code[9:6] and the 21-flop output register |
