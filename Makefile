@@ -52,6 +52,8 @@ crossings: netlist layout
 # leg driver resistance at the five corners of the lock, outside CI
 # the bench has no row, so signoff run leaves it out
 DRIVER_CORNERS := tt ss_cold ss_hot ff_cold sf_cold
+DRIVER_FIGURES := r_up_ohm r_down_ohm r_ratio i_up_ua i_down_ua
+DRIVER_TITLES := pull-up (ohm)|pull-down (ohm)|ratio|sourced (uA)|sunk (uA)
 
 drivers:
 	rm -rf build/drivers
@@ -60,13 +62,15 @@ drivers:
 		signoff sim signoff/dac.toml driver --corner $$corner -j 1 --out build/drivers/$$corner \
 			> build/drivers/$$corner.log 2>&1 || { cat build/drivers/$$corner.log; exit 1; }; \
 	done
-	@awk -f benches/driver_table.awk $(foreach corner,$(DRIVER_CORNERS),build/drivers/$(corner).log) \
-		> build/drivers/table.md
+	@awk -v bench=driver -v figures="$(DRIVER_FIGURES)" -v titles="$(DRIVER_TITLES)" -f benches/corner_table.awk \
+		$(foreach corner,$(DRIVER_CORNERS),build/drivers/$(corner).log) > build/drivers/table.md
 	@cat build/drivers/table.md
 
 # transistor and model spectra of a full-scale sine at the five corners of the lock, outside CI
 # the bench has no row, so signoff run leaves it out
 SINE_CORNERS := tt ss_cold ss_hot ff_cold sf_cold
+SINE_FIGURES := sfdr_dbc h2_dbc h3_dbc h4_dbc h5_dbc s_swing_mv model_sfdr_dbc model_h2_dbc model_h3_dbc
+SINE_TITLES := SFDR (dBc)|h2 (dBc)|h3 (dBc)|h4 (dBc)|h5 (dBc)|s swing (mV)|model SFDR (dBc)|model h2 (dBc)|model h3 (dBc)
 
 sine: netlist layout
 	rm -rf build/sine
@@ -75,8 +79,8 @@ sine: netlist layout
 		xargs -P $(JOBS) -n 1 sh -c 'signoff sim signoff/dac.toml sine --corner $$0 -j 1 --out build/sine/$$0 \
 			> build/sine/$$0.log 2>&1 || echo "run failed: $$0, see build/sine/$$0.log" >> build/sine/failed.txt'
 	@if [ -s build/sine/failed.txt ]; then cat build/sine/failed.txt; exit 1; fi
-	@awk -f benches/sine_table.awk $(foreach corner,$(SINE_CORNERS),build/sine/$(corner).log) \
-		> build/sine/table.md
+	@awk -v bench=sine -v figures="$(SINE_FIGURES)" -v titles="$(SINE_TITLES)" -v format=%.1f \
+		-f benches/corner_table.awk $(foreach corner,$(SINE_CORNERS),build/sine/$(corner).log) > build/sine/table.md
 	@cat build/sine/table.md
 
 # curves and noise of the datasheet at tt with nominal devices, outside CI

@@ -60,13 +60,7 @@ def line_include(codes, points):
 
 def transistor_record(table, updates, lead_in, points):
     time = table["time"]
-    vdd = float(np.median(table["v(vdd)"]))
-    if not vdd > 0:
-        raise BenchDataError(f"vdd is {vdd:.4g} V")
-    edges = measure.crossings(time, table["v(update)"], 0.5 * vdd)
-    if edges.size != lead_in + updates + 1:
-        raise BenchDataError(f"{edges.size} update edges, {lead_in + updates + 1} expected for a lead-in of "
-                             f"{lead_in} and a record of {updates} updates")
+    edges, _ = measure.update_edges(table, lead_in + updates, f"updates ({lead_in} of lead-in)")
     period = np.diff(edges)
     if np.any(np.abs(period - measure.UPDATE_PERIOD_S) > 1e-3 * measure.UPDATE_PERIOD_S):
         raise BenchDataError("the update marker's edges are not a microsecond apart")

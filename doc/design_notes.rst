@@ -259,10 +259,13 @@ Model's harmonics from the wrong mechanism
    lines, and the bits' delay on b5's step against the two lines about it, so
    that the lines' own delays cancel.
 
-   The sine bench compares the model with dac_core on the same 512 updates
-   (``signoff sim signoff/dac.toml sine --corner C`` on commit 8fe5b34). Its
-   ideal codes alone put the third harmonic at −87.8 dBc, so at ff_cold both
-   third harmonics are at the record's own floor.
+   The sine bench compares the model with dac_core on the same 512 updates.
+   Its ideal codes alone put the third harmonic at −87.8 dBc and a spur at
+   −74.3 dBc. With the OTA of commit 8fe5b34 (Cf of 5 pF, Cc of 3 pF, no
+   degeneration), on which the fits were made, the model's SFDR, second and
+   third harmonics were within 3 dB of the transistors' at four corners, and
+   its third harmonic 3.08 dB off at ff_cold, where both sit at the codes'
+   floor. With the OTA as built, ``make sine`` on commit 1f3d49b gives:
 
    .. list-table::
       :header-rows: 1
@@ -272,25 +275,33 @@ Model's harmonics from the wrong mechanism
         - h2, transistors / model (dBc)
         - h3, transistors / model (dBc)
       * - tt
-        - 74.75 / 73.63
-        - −75.52 / −73.63
-        - −79.20 / −81.62
+        - 70.4 / 71.4
+        - −70.4 / −71.4
+        - −87.3 / −90.7
       * - ss_cold
-        - 71.33 / 71.02
-        - −71.33 / −71.02
-        - −74.92 / −75.20
+        - 69.8 / 69.0
+        - −69.8 / −69.0
+        - −80.2 / −83.9
       * - ss_hot
-        - 73.01 / 72.86
-        - −73.01 / −72.86
-        - −76.07 / −76.15
+        - 74.7 / 72.9
+        - −75.6 / −72.9
+        - −78.7 / −82.3
       * - ff_cold
-        - 73.82 / 72.56
-        - −73.82 / −72.56
-        - −90.23 / −87.15
+        - 71.7 / 70.7
+        - −71.7 / −70.7
+        - −91.0 / −98.3
       * - sf_cold
-        - 71.11 / 71.37
-        - −71.11 / −71.37
-        - −75.93 / −78.04
+        - 67.8 / 69.1
+        - −67.8 / −69.1
+        - −82.8 / −86.1
+
+   SFDR and the second harmonic agree within 2.7 dB at every corner. The
+   model's third harmonic is 3.3 to 3.7 dB low at four corners and 7.3 dB low
+   at ff_cold, where both lie below the codes' floor. This is listed in
+   signoff/pending. With the OTA as built the five-segment step's area equals
+   the mean of its lines' single steps within 0.2 ns at every corner, so the
+   first stage no longer slews, and the fitted slews (0 to 73 V/µs) are set
+   by that small difference.
 
    The model bench at tt took 86 s on commit 8fe5b34 against 49 s on commit
    4a0ed88 (``signoff sim signoff/dac.toml model --corner tt -j 1``): 38 s
@@ -298,6 +309,146 @@ Model's harmonics from the wrong mechanism
    12 s for the model's sine. The deck's steps of up to 5 ns at reltol 1e-4
    moved every step's area by 0.04 to 0.07 ns against 2 ns at 1e-5, alike to
    0.03 ns, and the model's harmonics by 0.4 dB at most (ff_cold).
+
+Model's third harmonic below the transistors'
+   The transistor record less the model's, at ss_hot, holds its third
+   harmonic at −85.7 dBc, and the model is within 3 dB only if it falls below
+   about −89 dBc. A second attempt fitted that difference, update by update,
+   against candidate terms on the same record (a Python fit outside the
+   project): a delay for each bit, a common bit delay, a delay for each
+   segment line, a static cubic of the settled output (the OTA's gain over
+   the swing, which puts the settled record's third harmonic at −93.6 dBc
+   against the model's −127 dBc), the step's cube and products of step and
+   level. None brought the difference's third harmonic below −87.6 dBc, and
+   the static cubic added to the model moved it to −83.5 dBc. Only a delay
+   for each segment line and direction, 30 terms fitted on the sine itself,
+   reached −90.7 dBc, but those delays differed between directions by up to
+   1.1 ns where the block simulations give the same delay both ways within
+   0.02 ns, so they fit the record's noise rather than the circuit. The
+   cause of the remaining −86 dBc (about 25 µV) is not found.
+
+Sine purity
+-----------
+
+The stretch row asks 66 dBc of SFDR for a 100 kHz full-scale sine at 1 MS/s.
+With the first OTA the transistors reached 65.0 dBc at tt and 55.8 to 59.4 dBc
+at the slow corners, set by the third harmonic (runs outside the project on
+the schematic ladder, 512 updates holding 51 cycles). Each update of such a
+sine moves out by up to π·f·Vpp·T = 0.314 V. Before the feedback capacitor,
+the summing node first took about half of that step, and stage 1 slewed at
+I_tail/Cc for part of most updates, so each step's error grew with the square
+of the step. The exploratory figures below are from runs on the schematic
+ladder with the lines driven directly and a record of 128 updates holding 13
+cycles (16 points an update, spurs to 500 kHz), made while the OTA was sized,
+with scripts that are not part of the project. In that short record the code
+quantization alone puts a spur at −71 dBc.
+
+Three bounds
+   A feedback capacitor Cf across Rf makes each update a first-order step of
+   τ ≈ Rf·Cf, linear in its height, whose largest rate is 0.314 V/τ. Three
+   bounds keep it there at ss_hot and ss_cold.
+
+   1. The pair supplies Cc times that rate to the Miller capacitor, so its
+      share of the tail current, which is also the summing node's share of
+      the pair's linear range V_lin = I_tail/gm, is about
+      Cc·(0.314 V/τ)/I_tail. A swing of at most a third of V_lin asks
+      I_tail/Cc ≥ 3 × 0.314 V/τ.
+   2. The output follows only if stage 1 (I_tail/Cc) and the sink, less the
+      current from Rf, into the load, Cc and Cf, both exceed 0.314 V/τ.
+   3. The full-scale step settles to 0.5 LSB in about 7.6 τ after its first,
+      nonlinear part, so 800 ns caps τ near 90 ns at ss_hot, where Rf and Cf
+      are both at their high corner.
+
+   With the first OTA, I_tail/Cc was 5.0 V/µs at ss_hot (16.4 µA into
+   3.3 pF), so bound 1 held only for τ above about 190 ns, which bound 3
+   forbids. More tail current raises gm and the loop's unity gain with it,
+   and so does a smaller Cc, so either needs degeneration to hold the phase
+   margin. Degeneration adds I_tail·R_degen to the pair's linear range.
+
+Feedback capacitor alone
+   Cf of 2, 4 and 6 pF with the first OTA cut the summing node's swing at
+   ss_hot from 133 mV to 85, 63 and 50 mV against a linear range of 98 mV,
+   and the third harmonic fell from −56 dBc to −64, −72 and −80 dBc, with
+   margins above 85°. The swing stayed above half the linear range, and the
+   full-scale step took 599 ns with 4 pF and 790 ns with 6 pF, because stage
+   1 still slewed at about 5 V/µs.
+
+Smaller Cc without degeneration
+   Cc of 1.5 pF with Cf of 6 pF doubled I_tail/Cc, but the loop's unity gain
+   at code 1023 rose from 5.0 to 8.2 MHz and the margin fell to 51°. With the
+   tail also raised by half, the margin fell to 45°, and the second harmonic
+   rose to −66 dBc from the ringing.
+
+Larger output stage
+   Doubling the sink and the drive pfet with Cf of 6 pF moved the swing only
+   from 50 to 44 mV, for 0.21 mW more at ss_hot. The swing follows the pair's
+   share of its tail, not the output pole.
+
+Degenerated pair
+   This is the design taken. Each half of the pair has about 3.7 kΩ of
+   res_high_po in its source (about 4.4 kΩ at ss_hot), the tail carries 36 µA
+   at tt and 25.7 µA at ss_hot, Cc is 1.5 pF, Cf 5.5 pF, and the sink is 17.5
+   times the bias. A DC sweep of the pair alone gives V_lin = 236 mV at
+   ss_hot and 208 mV at ss_cold, where the first OTA had 98 and 83 mV. The
+   tail of the full-scale step gives τ = 81 to 83 ns at ss_hot (the model
+   bench's earlier tail fit, ``signoff sim signoff/dac.toml model --corner
+   ss_hot`` on commit ee11ed1), so the sine's largest rate is 3.8 V/µs there.
+   The table gives the bounds on the extracted ladder. The swing is from
+   ``make sine`` (512 updates) and the settling from the CI run of commit
+   1f3d49b.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bound
+        - ss_hot
+        - ss_cold
+      * - summing node's swing against a third of V_lin
+        - 55.3 against 79 mV
+        - 52.1 against 69 mV
+      * - I_tail/Cc against 0.314 V/τ
+        - 15.6 against 3.8 V/µs
+        - 14.8 against 4.0 V/µs
+      * - sink less Rf's current, into the load, Cc and Cf, at midscale
+        - 6.6 against 3.8 V/µs
+        - 6.6 against 4.0 V/µs
+      * - full-scale settling to 0.5 LSB
+        - XXXSETTLEHOT ns
+        - XXXSETTLECOLD ns
+
+   The degeneration's drop leaves the tail 0.13 V at ss_cold and 0.099 V at
+   ss with 1.98 V and 0 °C (crossing ss_high_supply), 28 mV above its
+   saturation voltage there, the least headroom of any corner. The loop's
+   margin is XXXPMMIN or more at every corner of the lock and 63.6° or more
+   at the crossings. A 32-code step at codes 0, 512 and 960 on the schematic
+   ladder shows no overshoot at tt and ff_cold, where the first OTA overshot
+   by 1.4 to 2.4 % at ff_cold. Power at tt rose
+   from 0.452 to 0.551 mW (``signoff sim signoff/dac.toml function --corner
+   tt`` on commit ee11ed1).
+
+Noise of the degenerated pair
+   The output noise density at midscale and tt rose from 106.6 to 243 nV/√Hz
+   at 1 kHz and from 53.3 to 95.7 nV/√Hz at 10 kHz (``signoff sim
+   signoff/dac.toml noise --corner tt`` on commit ee11ed1), and the MOSFETs'
+   share at 10 kHz from 44.5 to 87.1 nV/√Hz. Degeneration halves the pair's
+   gm, so every device after it reaches the input with twice the gain. The
+   share of each device was not separated. The total from 10 Hz to 500 kHz
+   is 49.2 µV rms, 0.05 LSB. A longer mirror load would lower it and was not
+   tried, because the mirror's source-gate voltage also sets the systematic
+   offset against the output pfet.
+
+Loop bench with Cf on the wrong side of the break
+   With Cf's far plate on the amplifier's side of the loop bench's break, the
+   bench read 80 to 81° at a crossover of 2.0 to 2.7 MHz at tt and ff_cold,
+   because only Rf's feedback was measured. With fb on the load side it reads
+   70 to 78° at 9.5 to 14.6 MHz (runs on the schematic ladder at codes 0
+   and 1023).
+
+Sine bench's table refused at sf_cold
+   The first ``make sine`` stopped at sf_cold because two rows of the
+   transient's table had the same time. Steps near a line's edge can be
+   1e-14 s apart, below the ten digits that the table was printed with. The
+   deck now prints time to full double precision.
 
 Run time
 --------

@@ -129,12 +129,7 @@ def closed_loop(block, ota):
 # each step's area over its swing: the time constant of a first-order step, whatever its shape
 def step_areas(table, codes, lsb):
     time, out = table["time"], table["v(out)"]
-    vdd = float(np.median(table["v(vdd)"]))
-    if not vdd > 0:
-        raise BenchDataError(f"vdd is {vdd:.4g} V")
-    edges = crossings(time, table["v(update)"], 0.5 * vdd)
-    if edges.size != len(codes) + 1:
-        raise BenchDataError(f"{edges.size} update edges for {len(codes)} steps, {len(codes) + 1} expected")
+    edges, _ = update_edges(table, len(codes), "steps")
 
     moves = np.abs(np.diff(np.concatenate(([RESET_CODE], codes))))
     start, end, tau = [], [], []
@@ -450,14 +445,20 @@ def crossings(time, signal, threshold):
     return np.sort(np.concatenate((rising, falling)))
 
 
-def core_samples(table, codes):
-    time = table["time"]
+# the marker's edges, one where each update starts and one where the last ends, and vdd
+def update_edges(table, count, what="updates"):
     vdd = float(np.median(table["v(vdd)"]))
     if not vdd > 0:
         raise BenchDataError(f"vdd is {vdd:.4g} V")
-    edges = crossings(time, table["v(update)"], 0.5 * vdd)
-    if edges.size != len(codes) + 1:
-        raise BenchDataError(f"{edges.size} update edges for {len(codes)} updates, {len(codes) + 1} expected")
+    edges = crossings(table["time"], table["v(update)"], 0.5 * vdd)
+    if edges.size != count + 1:
+        raise BenchDataError(f"{edges.size} update edges for {count} {what}, {count + 1} expected")
+    return edges, vdd
+
+
+def core_samples(table, codes):
+    time = table["time"]
+    edges, vdd = update_edges(table, len(codes))
 
     # each update's lines, read where out is sampled
     samples = edges[1:] - SAMPLE_LEAD

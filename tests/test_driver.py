@@ -11,7 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "driver.py"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 import driver  # noqa: E402
+from makefile_vars import corner_table_command  # noqa: E402
 
 VREF = 1.0
 FEED = 10.0
@@ -134,8 +136,7 @@ class TableTest(unittest.TestCase):
             "driver sf_cold: i_up_ua=1.8965, i_down_ua=4.4418, r_up_ohm=911.13, r_down_ohm=326.07, r_ratio=2.7943\n")
 
     def table(self, text):
-        return subprocess.run(["awk", "-f", str(ROOT / "benches" / "driver_table.awk")],
-                              input=text, capture_output=True, text=True)
+        return subprocess.run(corner_table_command("driver", "DRIVER"), input=text, capture_output=True, text=True)
 
     def test_rows_per_corner(self):
         run = self.table(self.GOOD)

@@ -11,10 +11,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
 import sine_bench  # noqa: E402
 from wavetable import BenchDataError, read_table  # noqa: E402
+from makefile_vars import corner_table_command  # noqa: E402
 
 CYCLES = 51
 UPDATES = 512
@@ -255,8 +257,8 @@ class Table(unittest.TestCase):
             "h5_dbc=-85.3, s_swing_mv=71.2, model_sfdr_dbc=58.1, model_h2_dbc=-58.1, model_h3_dbc=-95.26\n")
 
     def table(self, text):
-        return subprocess.run(["awk", "-f", str(ROOT / "benches" / "sine_table.awk")],
-                              input=text, capture_output=True, text=True)
+        return subprocess.run(corner_table_command("sine", "SINE", "%.1f"), input=text, capture_output=True,
+                              text=True)
 
     def test_rows_per_corner(self):
         run = self.table(self.GOOD)
@@ -273,6 +275,13 @@ class Table(unittest.TestCase):
                        self.GOOD.replace("s_swing_mv=45.933", "s_swing_mv=nan")):
             with self.subTest(broken=broken[:40]):
                 self.assertNotEqual(self.table(broken).returncode, 0)
+
+    def test_titles_not_one_a_figure_fail(self):
+        command = corner_table_command("sine", "SINE", "%.1f")
+        command[command.index("-v", 4) + 1] = "titles=SFDR (dBc)|h2 (dBc)"
+        run = subprocess.run(command, input=self.GOOD, capture_output=True, text=True)
+        self.assertNotEqual(run.returncode, 0)
+        self.assertNotIn("| tt |", run.stdout)
 
     def test_no_figures_fail(self):
         self.assertNotEqual(self.table("sine tt: the command of bench sine exited with 1: sine_bench.py: "
