@@ -12,28 +12,36 @@ rreference vref_source vref 10
 
 * code stimulus
 * the register outputs are derived from one code, which steps once a second
+* each line ramps from its level at the previous code over the first millisecond of the second,
+* because a step took the time step below ngspice's minimum at code 64 at sf_cold under mismatch
+.param edge = 1m
 bcode code 0 v = floor(time)
-bt0 t0_source 0 v = (floor((v(code) + 0.5) / 64) > 0) ? {vdd} : 0
-bt1 t1_source 0 v = (floor((v(code) + 0.5) / 64) > 1) ? {vdd} : 0
-bt2 t2_source 0 v = (floor((v(code) + 0.5) / 64) > 2) ? {vdd} : 0
-bt3 t3_source 0 v = (floor((v(code) + 0.5) / 64) > 3) ? {vdd} : 0
-bt4 t4_source 0 v = (floor((v(code) + 0.5) / 64) > 4) ? {vdd} : 0
-bt5 t5_source 0 v = (floor((v(code) + 0.5) / 64) > 5) ? {vdd} : 0
-bt6 t6_source 0 v = (floor((v(code) + 0.5) / 64) > 6) ? {vdd} : 0
-bt7 t7_source 0 v = (floor((v(code) + 0.5) / 64) > 7) ? {vdd} : 0
-bt8 t8_source 0 v = (floor((v(code) + 0.5) / 64) > 8) ? {vdd} : 0
-bt9 t9_source 0 v = (floor((v(code) + 0.5) / 64) > 9) ? {vdd} : 0
-bt10 t10_source 0 v = (floor((v(code) + 0.5) / 64) > 10) ? {vdd} : 0
-bt11 t11_source 0 v = (floor((v(code) + 0.5) / 64) > 11) ? {vdd} : 0
-bt12 t12_source 0 v = (floor((v(code) + 0.5) / 64) > 12) ? {vdd} : 0
-bt13 t13_source 0 v = (floor((v(code) + 0.5) / 64) > 13) ? {vdd} : 0
-bt14 t14_source 0 v = (floor((v(code) + 0.5) / 64) > 14) ? {vdd} : 0
-bb0 b0_source 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
-bb1 b1_source 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-bb2 b2_source 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-bb3 b3_source 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-bb4 b4_source 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-bb5 b5_source 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+.func share() {min(1, (time - floor(time)) / edge)}
+.func segment(c, k) {floor((c + 0.5) / 64) > k ? 1 : 0}
+.func bit(c, k) {floor((c + 0.5) / pow(2, k)) - 2 * floor((c + 0.5) / pow(2, k + 1))}
+.func segment_line(k) {(1 - share()) * segment(max(v(code) - 1, 0), k) + share() * segment(v(code), k)}
+.func bit_line(k) {(1 - share()) * bit(max(v(code) - 1, 0), k) + share() * bit(v(code), k)}
+bt0 t0_source 0 v = {vdd} * segment_line(0)
+bt1 t1_source 0 v = {vdd} * segment_line(1)
+bt2 t2_source 0 v = {vdd} * segment_line(2)
+bt3 t3_source 0 v = {vdd} * segment_line(3)
+bt4 t4_source 0 v = {vdd} * segment_line(4)
+bt5 t5_source 0 v = {vdd} * segment_line(5)
+bt6 t6_source 0 v = {vdd} * segment_line(6)
+bt7 t7_source 0 v = {vdd} * segment_line(7)
+bt8 t8_source 0 v = {vdd} * segment_line(8)
+bt9 t9_source 0 v = {vdd} * segment_line(9)
+bt10 t10_source 0 v = {vdd} * segment_line(10)
+bt11 t11_source 0 v = {vdd} * segment_line(11)
+bt12 t12_source 0 v = {vdd} * segment_line(12)
+bt13 t13_source 0 v = {vdd} * segment_line(13)
+bt14 t14_source 0 v = {vdd} * segment_line(14)
+bb0 b0_source 0 v = {vdd} * bit_line(0)
+bb1 b1_source 0 v = {vdd} * bit_line(1)
+bb2 b2_source 0 v = {vdd} * bit_line(2)
+bb3 b3_source 0 v = {vdd} * bit_line(3)
+bb4 b4_source 0 v = {vdd} * bit_line(4)
+bb5 b5_source 0 v = {vdd} * bit_line(5)
 
 * register output impedance
 rt0 t0_source t0 1k
