@@ -1,6 +1,4 @@
-dac core driven by the register's 21 lines, steps of one segment at five levels and of five segments at midscale
-
-.include $ROOT/circuits/dac.spice
+ladder, ota and bias driven by the register's 21 lines: every segment line alone, five segments and bit b5 about midscale
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -35,7 +33,13 @@ rb2 b2_source b2 1k
 rb1 b1_source b1 1k
 rb0 b0_source b0 1k
 
-xcore t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref out vdd 0 dac_core
+* the blocks themselves, not dac_core, so that a slip at dac_core's instances stays out of the model
+xladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm 0 ladder
+xota vcm s out out ibias vdd 0 ota
+xbias ibias vdd 0 bias
+
+* dac_core's estimate of the output wire
+c_wire_out out 0 100f
 
 * 10 pf load, at least 10 pf at every corner: 10.2 pf at low capacitance, 11.4 nominal, 12.8 high
 xcload out 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5
