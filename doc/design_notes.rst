@@ -426,13 +426,30 @@ Degenerated pair
    from 0.452 to 0.551 mW (``signoff sim signoff/dac.toml function --corner
    tt`` on commit ee11ed1).
 
+Offset spread doubled by the degeneration
+   In the first CI run with the new OTA (commit 1f3d49b), the midscale offset
+   over 98 sweeps spread to −5.43/+6.19 mV against −3.42/+2.63 mV before,
+   within the ±8 mV of the row but with half its margin. A Monte Carlo of the
+   OTA alone in the DAC's feedback network at tt (40 seeds, a deck outside
+   the project) gives an input offset σ of 1.59 mV against 0.72 mV for the
+   first OTA, and 1.70 mV with ideal degeneration resistors, so the
+   resistors' own mismatch adds nothing. The mirror load's mismatch is
+   referred to the input through the pair's gm, which the degeneration
+   halves. A mirror of 160/2.4 µm brought σ to 0.93 mV and one of 240/3.6 µm
+   to 0.77 mV, but their gate capacitance put a pole near the crossover, and
+   the margin at ss_hot, code 1023, fell to 60.8° and 55.6°, with a larger
+   swing at the summing node (64 and 69 mV). The 80/1.2 µm mirror was kept,
+   and the offset row is met with the spread above.
+
 Noise of the degenerated pair
    The output noise density at midscale and tt rose from 106.6 to 243 nV/√Hz
    at 1 kHz and from 53.3 to 95.7 nV/√Hz at 10 kHz (``signoff sim
    signoff/dac.toml noise --corner tt`` on commit ee11ed1), and the MOSFETs'
    share at 10 kHz from 44.5 to 87.1 nV/√Hz. Degeneration halves the pair's
-   gm, so every device after it reaches the input with twice the gain. The
-   share of each device was not separated. The total from 10 Hz to 500 kHz
+   gm, so every device after it reaches the input with twice the gain. At
+   10 kHz each half of the mirror load gives 59 nV/√Hz at out, each half of
+   the pair 17.8 nV/√Hz and each degeneration resistor 18.8 nV/√Hz (the same
+   run's noise sources). The total from 10 Hz to 500 kHz
    is 49.2 µV rms, 0.05 LSB. A longer mirror load would lower it and was not
    tried, because the mirror's source-gate voltage also sets the systematic
    offset against the output pfet.
@@ -443,6 +460,18 @@ Loop bench with Cf on the wrong side of the break
    because only Rf's feedback was measured. With fb on the load side it reads
    70 to 78° at 9.5 to 14.6 MHz (runs on the schematic ladder at codes 0
    and 1023).
+
+Linearity sweep stopped at two sf_cold seeds
+   With the new OTA, the first CI run (commit 1f3d49b) lost two of its 100
+   linearity sweeps, sf_cold seeds 15 and 17, at code 64, where t0 rises and
+   every bit falls. The lines stepped at the instant the code changed, and
+   the transient's time step fell below ngspice's minimum (7.9e-12 s at
+   64 s). A capacitor of 1 nF on each line only moved the failure to code 3.
+   Each line now ramps from its level at the previous code over the first
+   millisecond of the code's second, and the code's last point lies far
+   beyond the ramp. Seed 15 then ran through (DNL −0.195/+0.067 LSB, offset
+   +3.95 mV), and on seed 14 every code agreed with the stepped sweep within
+   0.002 µV, with 20.5 s of analysis against 22.9 s.
 
 Sine bench's table refused at sf_cold
    The first ``make sine`` stopped at sf_cold because two rows of the
