@@ -9,6 +9,9 @@ drive a binary R-2R ladder. Every leg is 2R of res_high_po, switched between
 VREF and ground by an inverter supplied from VREF, and all 16 branches sum into
 the virtual ground of a two-stage Miller OTA. The OTA's feedback resistor equals
 the Thevenin resistance of the network, so the gain is −1 about 0.7 VREF. A
+5.5 pF capacitor Cf across the feedback resistor makes every update a
+first-order step of about Rf·Cf (80 ns at tt), so the OTA's input pair stays
+within its linear range on the steps of a full-scale 100 kHz sine. A
 register of sky130_fd_sc_hd flip-flops retimes the 21 decoded lines, so every
 leg switches on the same clock edge.
 
@@ -92,9 +95,9 @@ follows the capacitance corner, so that it is at least 10 pF at every corner:
 Electrical characteristics
 --------------------------
 
-Every figure below is from the CI run of 25 December 2026 on a clean clone of
-commit c2c7f7d (``.ci/run``, which runs ``signoff run`` on both
-configurations). In that run the ladder, with its drivers, Rf and divider, is
+Every figure below is from the CI run of 26 December 2026 on a clean clone of
+commit fba6591 (``.ci/run`` pinned to two cores, which runs ``signoff run`` on
+both configurations). In that run the ladder, with its drivers, Rf and divider, is
 simulated from its layout extraction with wire resistance, and the OTA, the bias
 and the decoder from their schematic and gate netlists. This is marked
 "extracted" below. The five corners are those of the locked limits.
@@ -150,34 +153,34 @@ driven by the register's 21 lines over the function bench's 64 codes.
    * - DNL, every code transition, under mismatch, min / max (LSB)
      - ±0.8
      - −0.501 / +0.221
-     - −0.503 / +0.216
+     - −0.504 / +0.216
      - −0.502 / +0.213
      - −0.501 / +0.227
      - −0.494 / +0.231
      - extracted
    * - end-point INL, under mismatch, min / max (LSB)
      - ±1.5
-     - −0.316 / +0.550
-     - −0.320 / +0.549
-     - −0.321 / +0.539
-     - −0.310 / +0.565
-     - −0.321 / +0.547
+     - −0.320 / +0.546
+     - −0.328 / +0.539
+     - −0.329 / +0.529
+     - −0.313 / +0.563
+     - −0.330 / +0.538
      - extracted
    * - end-point INL, stretch, min / max (LSB)
      - ±0.75
-     - −0.316 / +0.550
-     - −0.320 / +0.549
-     - −0.321 / +0.539
-     - −0.310 / +0.565
-     - −0.321 / +0.547
+     - −0.320 / +0.546
+     - −0.328 / +0.539
+     - −0.329 / +0.529
+     - −0.313 / +0.563
+     - −0.330 / +0.538
      - extracted
    * - midscale offset from 0.9 V, before trim, under mismatch, min / max (mV)
      - ±8
-     - −3.27 / +2.49
-     - −3.42 / +2.40
-     - −3.22 / +2.44
-     - −3.33 / +2.53
-     - −3.20 / +2.63
+     - −5.04 / +5.72
+     - −4.85 / +5.38
+     - −4.57 / +5.17
+     - −5.43 / +6.19
+     - −4.67 / +5.68
      - extracted
    * - largest DNL magnitude, nominal devices, ladder configuration (LSB)
      - ≤ 0.8
@@ -189,43 +192,43 @@ driven by the register's 21 lines over the function bench's 64 codes.
      - extracted
    * - full-scale settling to 0.5 LSB, slower of rise and fall (ns)
      - ≤ 800
-     - 346
-     - 471
-     - 489
-     - 247
-     - 362
+     - 508
+     - 640
+     - 671
+     - 379
+     - 504
      - extracted
    * - settling, rising / falling output (ns)
      -
-     - 314 / 346
-     - 437 / 471
-     - 460 / 489
-     - 216 / 247
-     - 338 / 362
+     - 508 / 498
+     - 640 / 621
+     - 671 / 651
+     - 379 / 374
+     - 504 / 486
      - extracted
    * - phase margin, worst of codes 0, 512, 1023 (°)
      - ≥ 55
-     - 66.6
-     - 67.9
-     - 67.7
-     - 64.5
-     - 65.1
+     - 71.6
+     - 72.3
+     - 71.4
+     - 70.4
+     - 68.7
      - extracted
    * - loop crossover, codes 0 to 1023 (MHz)
      -
-     - 5.5 to 5.7
-     - 3.9 to 4.1
-     - 3.4 to 3.6
-     - 8.3 to 8.6
-     - 5.0 to 5.2
+     - 9.4 to 10.3
+     - 7.1 to 7.8
+     - 6.3 to 6.9
+     - 13.3 to 14.4
+     - 8.8 to 9.6
      - extracted
    * - start-up from the end of the supply ramp to 0.5 LSB (µs)
      - ≤ 20
-     - 0.133
-     - 0.181
-     - 0.204
-     - 0.090
-     - 0.135
+     - 0.209
+     - 0.282
+     - 0.307
+     - 0.143
+     - 0.209
      - extracted
    * - function at typical, codes over 1.5 LSB from the end-point line
      - 0
@@ -245,28 +248,36 @@ driven by the register's 21 lines over the function bench's 64 codes.
      - extracted
    * - power, VDD and VREF, 1 MHz clock (mW)
      - ≤ 0.8 at tt
-     - 0.452
-     - (0.318)
-     - (0.317)
-     - (0.648)
-     - (0.366)
+     - 0.551
+     - (0.383)
+     - (0.383)
+     - (0.793)
+     - (0.443)
      - extracted
    * - model's settled output against the transistors, 64 codes (LSB)
      - ≤ 1
-     - 0.112
-     - 0.110
-     - 0.105
-     - 0.120
-     - 0.112
+     - 0.100
+     - 0.060
+     - 0.090
+     - 0.116
+     - 0.100
      - model and extracted
    * - SFDR, 100 kHz full-scale sine at 1 MS/s, stretch (dBc)
      - ≥ 66
-     - 65.6
-     - 56.9
-     - 56.4
-     - 74.8
-     - 59.3
+     - 71.6
+     - 69.1
+     - 73.1
+     - 70.8
+     - 69.3
      - model
+   * - SFDR of the transistor sine bench, no row (dBc)
+     -
+     - 70.4
+     - 69.8
+     - 74.7
+     - 71.7
+     - 67.8
+     - extracted, make sine
    * - decoder testbench failures
      - 0
      - 0 (2051 checks)
@@ -310,7 +321,10 @@ driven by the register's 21 lines over the function bench's 64 codes.
 
 
 The largest deviation from the end-point line in the function bench was
-0.232 LSB at tt and 0.247 LSB over all five corners. Power is a row at tt only,
+0.227 LSB at tt and 0.244 LSB over all five corners. The transistor sine
+bench has no row and runs outside CI; its figures are from ``make sine``, run
+of 26 December 2026 on a clean clone of commit fba6591 (see "Spectrum of a
+full-scale sine"). Power is a row at tt only,
 and the figures in parentheses are printed by the same function bench at the
 other corners. The decoder rows run once, because logic simulation has no
 analog corner and the flow times its own slow and fast corners.
@@ -318,35 +332,33 @@ analog corner and the flow times its own slow and fast corners.
 Curves
 ------
 
-The curves below are from ``signoff sim`` runs of 25 December 2026 at tt with
-nominal devices (the runs of ``make datasheet-plots``), on the circuits, layout
-and benches of commit 15f8528. Like the CI run, they simulate the extracted
-ladder with the schematic OTA and bias. The ladder's supply wiring was redrawn
-after them (commit 26a4e5e), and at tt with nominal devices that moved DNL by
-at most 0.0014 LSB, INL by 0.0007 LSB and the offset by 4.2 µV, so the curves
-were not drawn again.
+The curves below are from ``signoff sim`` runs of 26 December 2026 at tt with
+nominal devices, the runs of ``make datasheet-plots`` on a clean clone of
+commit fba6591. Like the CI run, they simulate the extracted ladder with the
+schematic OTA and bias.
 
 .. figure:: linearity_tt.png
 
    DNL and end-point INL against code, extracted, tt, nominal devices
    (``signoff sim signoff/dac.toml linearity --corner tt --samples 0``). DNL is
-   −0.166 to +0.068 LSB, INL −0.090 to +0.237 LSB, the midscale offset
-   −0.57 mV and the gain error −0.33 %. The deepest DNL steps fall at the
+   −0.165 to +0.068 LSB, INL −0.092 to +0.231 LSB, the midscale offset
+   −0.21 mV and the gain error −0.33 %. The deepest DNL steps fall at the
    segment boundaries, every 64 codes.
 
 .. figure:: step_tt.png
 
    Full-scale step into the MIM load, code 0 to 1023 at 200 ns and back at
    2.2 µs, extracted, tt (``signoff sim signoff/dac.toml step --corner tt``).
-   The output settles to 0.5 LSB in 346 ns falling and 314 ns rising, and slews
-   at 6.3 V/µs falling and 6.7 V/µs rising.
+   The output settles to 0.5 LSB in 498 ns falling and 508 ns rising, and
+   its fastest rate is 5.8 V/µs falling and 5.6 V/µs rising. With Cf across
+   Rf the step is close to first order, with a time constant of about 81 ns.
 
 .. figure:: loop_tt.png
 
    Loop gain at the OTA output in the closed DAC loop at code 1023, extracted,
    tt (``signoff sim signoff/dac.toml loop --corner tt --at code=1023``). The
-   loop gain is 64.5 dB at 10 Hz and crosses 0 dB at 5.46 MHz with a phase
-   margin of 66.6°. The loaded open-loop gain is 70.5 dB.
+   loop gain is 64.0 dB at 10 Hz and crosses 0 dB at 9.37 MHz with a phase
+   margin of 71.6°. The loaded open-loop gain is 70.0 dB.
 
 .. figure:: spectrum_tt.png
 
@@ -354,10 +366,12 @@ were not drawn again.
    cycles in 4096 updates at 1 MS/s (99.85 kHz), sampled 16 times an update,
    model, tt, parameters from the block simulations of the same run
    (``signoff sim signoff/dac.toml model --corner tt``). The largest spur is
-   the second harmonic at −65.5 dBc, the third is at −67.4 dBc, so the SFDR
-   of 65.5 dBc misses the stretch row by 0.5 dB. The second harmonic follows
-   from the model's rising and falling time constants (32.6 and 24.5 ns at
-   tt), which are fitted on full-scale steps that end at 1.4 V and 0.4 V.
+   the second harmonic at −71.6 dBc, the third is at −82.1 dBc, so the SFDR
+   is 71.6 dBc against the stretch row's 66 dBc. The model's time constant
+   at tt is 81.7 ns rising and 80.6 ns falling at midscale and changes by
+   about 0.5 ns a volt across the swing, and the bits
+   reach the output 1.7 ns after the segment lines (the run's parameter
+   file).
 
 .. figure:: ladder_layout.png
 
@@ -365,6 +379,70 @@ were not drawn again.
    units (W = 0.69 µm, L = 168 µm) at a 2 µm pitch with a dummy at each end,
    the 22 leg drivers below it, the s bus, and the two MIM capacitors of vcm,
    185.9 by 254.6 µm in all.
+
+Spectrum of a full-scale sine
+-----------------------------
+
+The transistor sine bench drives dac_core (the extracted ladder with the
+schematic OTA and bias) by the register's 21 lines with a full-scale sine of
+51 cycles in 512 updates at 1 MS/s (99.6 kHz), and the model with the same
+lines, and counts spurs up to 500 kHz. The figures are from ``make sine``,
+run of 26 December 2026 on a clean clone of commit fba6591, nominal devices.
+The record's ideal codes alone put the third harmonic at −87.8 dBc and the
+largest spur at −74.3 dBc, at 232 kHz. The summing node's swing is its
+largest distance from vcm over the record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SFDR, transistors / model (dBc)
+     - h2, transistors / model (dBc)
+     - h3, transistors / model (dBc)
+     - h4 / h5, transistors (dBc)
+     - summing node's swing (mV)
+   * - tt
+     - 70.4 / 71.4
+     - −70.4 / −71.4
+     - −87.3 / −90.7
+     - −89.1 / −102.3
+     - 50.9
+   * - ss_cold
+     - 69.8 / 69.0
+     - −69.8 / −69.0
+     - −80.2 / −83.9
+     - −84.8 / −91.4
+     - 52.1
+   * - ss_hot
+     - 74.7 / 72.9
+     - −75.6 / −72.9
+     - −78.7 / −82.3
+     - −87.3 / −87.4
+     - 55.3
+   * - ff_cold
+     - 71.7 / 70.7
+     - −71.7 / −70.7
+     - −91.0 / −98.3
+     - −88.7 / −111.6
+     - 49.3
+   * - sf_cold
+     - 67.8 / 69.1
+     - −67.8 / −69.1
+     - −82.8 / −86.1
+     - −85.1 / −102.4
+     - 54.1
+
+The second harmonic sets the transistors' SFDR at four corners. At ss_hot the
+largest spur is the codes' own at 232 kHz (−74.7 dBc). The second harmonic
+comes from rising steps whose time constant is 0.7 to 1.8 ns longer than
+falling ones (design notes, "Model's harmonics from the wrong mechanism").
+Before the feedback capacitor, runs outside the project put the transistors'
+SFDR at the slow corners at 55.8 to 59.4 dBc, set by the third harmonic from
+slewing of the OTA's first stage. That harmonic is now at −78.7 to
+−91.0 dBc. The model's SFDR and second
+harmonic agree with the transistors' within 3 dB at every corner, and the
+stretch row is judged on the model. Its third harmonic is 3.3 to 7.3 dB below
+the transistors', which signoff/pending lists.
 
 Output noise
 ------------
@@ -376,7 +454,8 @@ folds into the band and the drivers' switching. The noise bench holds the
 circuit of the linearity bench (ladder with its drivers and divider, OTA and
 bias, code lines through 1 kΩ, VREF through 10 Ω) with the MIM load on out. The
 figures are from ``signoff sim signoff/dac.toml noise --corner tt``, run of
-25 December 2026, extracted, nominal devices.
+26 December 2026 by ``make datasheet-plots`` on a clean clone of commit
+fba6591, extracted, nominal devices.
 
 .. list-table::
    :header-rows: 1
@@ -385,20 +464,24 @@ figures are from ``signoff sim signoff/dac.toml noise --corner tt``, run of
    * - quantity
      - figure at tt
    * - output noise density at 1 kHz
-     - 106.6 nV/√Hz
+     - 243.1 nV/√Hz
    * - output noise density at 10 kHz
-     - 53.3 nV/√Hz
+     - 95.7 nV/√Hz
    * - output noise density at 100 kHz
-     - 45.0 nV/√Hz
+     - 64.9 nV/√Hz
    * - output noise, 10 Hz to 500 kHz
-     - 32.8 µV rms (0.034 LSB rms)
+     - 49.2 µV rms (0.050 LSB rms)
    * - res_high_po units together, at 10 kHz
-     - 29.3 nV/√Hz (30.2 % of the noise power)
+     - 39.6 nV/√Hz (17.1 % of the noise power)
    * - MOSFETs together, at 10 kHz
-     - 44.5 nV/√Hz
+     - 87.1 nV/√Hz
 
 The OTA's mirror load and input pair give nearly all of the MOSFET share, and
-their flicker noise sets the density below about 5 kHz. The reference is an
+their flicker noise sets the density below about 10 kHz. The pair's
+degeneration halves its transconductance, so the mirror load reaches the
+output with twice the gain that it had without it: at 10 kHz each half of the
+mirror gives 59 nV/√Hz at out and each half of the pair 17.8 nV/√Hz (design
+notes, "Noise of the degenerated pair"). The reference is an
 ideal source in the bench. Its own noise reaches out with the gain of the
 transfer function, 0.9 at midscale, and adds to these figures.
 
@@ -406,11 +489,11 @@ The poly resistors make noise in this analysis, as a check by hand shows. With
 a unit R of 79.7 kΩ, the network seen from s (2R/16, 9.96 kΩ) and Rf (R/8,
 9.96 kΩ) reach out with a noise gain of 1, and the divider's R/10 (7.97 kΩ) at
 vcm with a gain of 2. Their thermal noise at 27 °C is then
-√(4kT · 51.8 kΩ) = 29.3 nV/√Hz, against the 29.3 nV/√Hz that the analysis
-gives for the 78 res_high_po units (the ladder's 70, the bias's 7 and the OTA's
-nulling resistor). The loudest single unit, one of the divider's ten, gives
-7.26 nV/√Hz, and the same reasoning gives 2 · √(4kT · 79.7 kΩ)/10 =
-7.27 nV/√Hz.
+√(4kT · 51.8 kΩ) = 29.3 nV/√Hz. The two degeneration resistors, the loudest
+units, give 18.8 nV/√Hz each in the analysis, and
+√(29.3² + 2 · 18.8²) = 39.6 nV/√Hz, the figure that the analysis gives for
+its 80 res_high_po units (the ladder's 70, the bias's 7, the OTA's nulling
+resistor and its two degeneration resistors).
 
 Leg drivers
 -----------
@@ -495,8 +578,8 @@ each figure of the reference design.
    * - amplifier
      - three stages with a push-pull output buffer, 384 µA of bias
        (section II-A.3), 82 dB and 71° (section II-C.1)
-     - two-stage Miller OTA with a class-A output and an nfet_01v8_lvt pair,
-       about 12 µA of bias, 64.5° worst margin
+     - two-stage Miller OTA with a class-A output and a degenerated
+       nfet_01v8_lvt pair, about 12 µA of bias, 68.7° worst margin
    * - load and rate
      - 50 pF in parallel with 500 Ω off chip, 4 MHz clock (section I-A,
        Table I)
@@ -504,7 +587,7 @@ each figure of the reference design.
    * - power
      - 73.4 mW for one DAC running, simulated (section II-C.5, Power
        Dissipation)
-     - 0.452 mW at tt
+     - 0.551 mW at tt
    * - resistor layout
      - each R-2R pair in common centroid, the thermometer resistors matched
        together (section II-B.1, Resistor Network)
@@ -555,16 +638,20 @@ lvt input pair
    The reference's opamp has 5 V of supply around its input pair. Here the
    pair's gates sit at 0.7 V, and a standard-threshold nfet in the ss corner at
    1.62 V and 0 °C would take most of that as VGS and starve its tail. The pair
-   is nfet_01v8_lvt, 128/3.2 µm, near weak inversion. Its tail keeps 0.220 V at
-   tt (loop bench, run of 25 December 2026), and the settling and
-   phase margin rows are met at ss_cold.
+   is nfet_01v8_lvt, 128/3.2 µm, near weak inversion, with 3.7 kΩ of
+   res_high_po in each source, so that its linear range (236 mV at ss_hot)
+   holds the summing node's swing on a full-scale sine below a third of it.
+   The degeneration's drop leaves the tail 0.137 V at tt, 0.128 V at ss_cold
+   and 0.119 V at ff_cold, the least of the five corners (loop bench, CI run),
+   and the settling and phase margin rows are met at all five.
 
 Amplifier and load
    The reference drives 50 pF in parallel with 500 Ω off chip through a
    push-pull buffer. The load here is 10 pF on chip with no resistive part, so
    a class-A nfet sink serves as the output stage, and the whole DAC draws
-   0.452 mW at tt. The sink is sized for the falling slew and for the 30 µA
-   that Rf feeds into the output at code 1023.
+   0.551 mW at tt. The sink, 17.5 times the bias, is sized for the
+   falling slew into the load, Cc and Cf, and for the 30 µA that Rf feeds
+   into the output at code 1023.
 
 Retimed decoder
    The reference's decoder is static logic, and its measured ramp shows small

@@ -265,7 +265,8 @@ Model's harmonics from the wrong mechanism
    degeneration), on which the fits were made, the model's SFDR, second and
    third harmonics were within 3 dB of the transistors' at four corners, and
    its third harmonic 3.08 dB off at ff_cold, where both sit at the codes'
-   floor. With the OTA as built, ``make sine`` on commit 1f3d49b gives:
+   floor. With the OTA as built, ``make sine`` (run of 26 December 2026 on a
+   clean clone of commit fba6591) gives:
 
    .. list-table::
       :header-rows: 1
@@ -326,6 +327,18 @@ Model's third harmonic below the transistors'
    1.1 ns where the block simulations give the same delay both ways within
    0.02 ns, so they fit the record's noise rather than the circuit. The
    cause of the remaining −86 dBc (about 25 µV) is not found.
+
+Bits-swapped fault stopped the model bench
+   The new step deck first drove dac_core, as the comparison does. The
+   planted fault exchanges bits 4 and 5 at the ladder's instance inside
+   dac_core, so it reached the step deck too, and the fits of the model's own
+   parameters ran on the slipped ladder. In the first CI run with the new
+   model (commit 1f3d49b) the fault's reruns stopped in the model bench
+   instead of failing model_agreement. The step deck now drives the ladder,
+   the OTA and the bias itself, with dac_core's 100 fF estimate of the output
+   wire, so the patch reaches only the comparison. In the CI run of commit
+   fba6591 the fault failed model_agreement at the five corners
+   (15.98 to 16.02 LSB against 0.060 to 0.116 LSB without it).
 
 Sine purity
 -----------
@@ -394,8 +407,9 @@ Degenerated pair
    bench's earlier tail fit, ``signoff sim signoff/dac.toml model --corner
    ss_hot`` on commit ee11ed1), so the sine's largest rate is 3.8 V/µs there.
    The table gives the bounds on the extracted ladder. The swing is from
-   ``make sine`` (512 updates) and the settling from the CI run of commit
-   1f3d49b.
+   ``make sine`` (512 updates, run of 26 December 2026 on a clean clone of
+   commit fba6591) and the settling from the CI run of 26 December 2026 on a
+   clean clone of the same commit.
 
    .. list-table::
       :header-rows: 1
@@ -413,13 +427,14 @@ Degenerated pair
         - 6.6 against 3.8 V/µs
         - 6.6 against 4.0 V/µs
       * - full-scale settling to 0.5 LSB
-        - XXXSETTLEHOT ns
-        - XXXSETTLECOLD ns
+        - 671 ns rising, 651 ns falling, against 800 ns
+        - 640 ns rising, 621 ns falling, against 800 ns
 
    The degeneration's drop leaves the tail 0.13 V at ss_cold and 0.099 V at
    ss with 1.98 V and 0 °C (crossing ss_high_supply), 28 mV above its
    saturation voltage there, the least headroom of any corner. The loop's
-   margin is XXXPMMIN or more at every corner of the lock and 63.6° or more
+   margin is 68.7° or more at every corner of the lock (sf_cold, CI run of
+   26 December 2026 on a clean clone of commit fba6591) and 63.6° or more
    at the crossings. A 32-code step at codes 0, 512 and 960 on the schematic
    ladder shows no overshoot at tt and ff_cold, where the first OTA overshot
    by 1.4 to 2.4 % at ff_cold. Power at tt rose
@@ -429,7 +444,8 @@ Degenerated pair
 Offset spread doubled by the degeneration
    In the first CI run with the new OTA (commit 1f3d49b), the midscale offset
    over 98 sweeps spread to −5.43/+6.19 mV against −3.42/+2.63 mV before,
-   within the ±8 mV of the row but with half its margin. A Monte Carlo of the
+   within the ±8 mV of the row but with half its margin. The 100 sweeps of
+   the CI run of commit fba6591 gave the same extremes, both at ff_cold. A Monte Carlo of the
    OTA alone in the DAC's feedback network at tt (40 seeds, a deck outside
    the project) gives an input offset σ of 1.59 mV against 0.72 mV for the
    first OTA, and 1.70 mV with ideal degeneration resistors, so the
@@ -482,12 +498,27 @@ Sine bench's table refused at sf_cold
 Run time
 --------
 
-CI must fit 160 core-minutes, about 85 minutes on a 2-core machine. The CI
-run of commit 15f8528 took about 440 core-minutes, most of it in the
-linearity sweeps, the function runs and the model bench on the rc extraction
-of the ladder. The CI run of commit c2c7f7d took 154.7 core-minutes, 25
-minutes on 8 cores, with the shares that signoff/pending lists. The notes
-below are the causes found. The runs named in them
+CI must fit 120 minutes on a machine that may have two cores, and the
+project's own budget is 60 minutes on two cores. The CI run of commit 15f8528
+took about 440 core-minutes, most of it in the linearity sweeps, the function
+runs and the model bench on the rc extraction of the ladder. The CI run of
+commit c2c7f7d took 154.7 core-minutes, 25 minutes on 8 cores, and that of
+commit 0ca162f 140.4 core-minutes in 23.6 minutes on 8 cores. The notes below
+are the causes found.
+
+Core-minutes compare only between runs on the same number of cores: with
+eight runs at once, each takes about 2.6 times the CPU that it takes with two.
+Pinned to two cores (``taskset -c 0,1 bash .ci/run`` on a clean clone with
+an empty HOME), commit 364796d ran green in 29 minutes with 54.7
+core-minutes (linearity 21.3, function 13.3, faults 4.7, model 3.9, start-up
+3.3, step 2.6). With the OTA of the sine section and the model's step deck,
+commit fba6591 took 36.1 minutes and 65.0 core-minutes (linearity 23.9,
+function 15.0, faults 7.2, model 6.1, start-up 3.7, step 2.8, the ladder's
+linearity 1.2, decoder flow 1.0, loop 0.8). The model bench grew by its step
+deck (see "Model's harmonics from the wrong mechanism"), and the faults with
+it, because the bits-swapped fault reruns the model bench at five corners.
+The function runs' 1.7 core-minutes more have not been traced. That leaves about 24 minutes of the
+60 for the plan's later sections. The runs named in them
 were made on this machine while other runs shared it, so their times are
 about twice an idle machine's, and only counts of iterations and points
 compare exactly. Each compares commit 954d2d1 with the commit that made the
@@ -585,14 +616,14 @@ Crossings
 ---------
 
 ``make crossings`` ran the loop, step, startup, linearity and function benches
-once on the schematic, with nominal devices, at six corners beyond the five of
-the lock (crossings/crossings.toml). The figures below are from its run of
-25 December 2026 on a clean clone (build/crossings/rows.txt and the benches'
-logs). No row was missed at any of them. ff at
-1.62 V and 85 °C was added for fast and hot at low supply. The two
-passives-against-transistors runs pair high resistance and capacitance with ff
-at 1.98 V and 0 °C, and low resistance and capacitance with ss at 1.62 V and
-85 °C.
+once with nominal devices, on the extracted ladder with the schematic OTA,
+bias and decoder, at six corners beyond the five of the lock
+(crossings/crossings.toml). The figures below are from its run of 26 December
+2026 on a clean clone of commit fba6591 (build/crossings/rows.txt and the
+benches' logs). No row was missed at any of them. ff at 1.62 V and 85 °C was
+added for fast and hot at low supply. The two passives-against-transistors
+runs pair high resistance and capacitance with ff at 1.98 V and 0 °C, and low
+resistance and capacitance with ss at 1.62 V and 85 °C.
 
 .. list-table::
    :header-rows: 1
@@ -601,6 +632,7 @@ at 1.98 V and 0 °C, and low resistance and capacitance with ss at 1.62 V and
      - process, supply, temperature, passives
      - phase margin, worst (°)
      - open-loop gain (dB)
+     - tail (V)
      - settling rise / fall (ns)
      - DNL (LSB)
      - INL (LSB)
@@ -608,59 +640,71 @@ at 1.98 V and 0 °C, and low resistance and capacitance with ss at 1.62 V and
      - function, worst (LSB)
    * - fs_hot
      - fs, 1.62 V, 85 °C, typical
-     - 66.5
-     - 68.3 to 71.1
-     - 374 / 400
-     - −0.152 / +0.062
-     - −0.080 / +0.222
-     - 0.158
-     - 0.222
+     - 67.7
+     - 68.1 to 70.3
+     - 0.160
+     - 530 / 509
+     - −0.082 / +0.261
+     - −0.341 / +0.022
+     - 0.227
+     - 0.252
    * - sf_hot
      - sf, 1.62 V, 85 °C, typical
-     - 67.0
-     - 68.5 to 71.0
-     - 357 / 384
-     - −0.145 / +0.062
-     - −0.069 / +0.212
-     - 0.151
-     - 0.209
+     - 68.3
+     - 67.6 to 70.2
+     - 0.199
+     - 529 / 511
+     - −0.160 / +0.064
+     - −0.087 / +0.216
+     - 0.225
+     - 0.210
    * - ss_high_supply
      - ss, 1.98 V, 0 °C, high
-     - 73.6
-     - 71.7 to 74.9
-     - 354 / 395
-     - −0.166 / +0.059
-     - −0.096 / +0.210
-     - 0.167
-     - 0.200
+     - 78.5
+     - 70.8 to 73.3
+     - 0.099
+     - 632 / 624
+     - −0.168 / +0.062
+     - −0.099 / +0.221
+     - 0.272
+     - 0.214
    * - ff_low_supply
      - ff, 1.62 V, 85 °C, low
-     - 63.6
-     - 68.4 to 71.0
-     - 277 / 298
-     - −0.143 / +0.069
-     - −0.069 / +0.225
-     - 0.117
-     - 0.225
+     - 64.3
+     - 67.5 to 70.1
+     - 0.189
+     - 401 / 382
+     - −0.080 / +0.039
+     - −0.077 / +0.077
+     - 0.161
+     - 0.065
    * - ff_res_high
      - ff, 1.98 V, 0 °C, high
-     - 73.9
-     - 72.1 to 74.9
-     - 355 / 400
-     - −0.124 / +0.055
-     - −0.059 / +0.182
-     - 0.171
-     - 0.180
+     - 79.1
+     - 71.1 to 73.0
+     - 0.127
+     - 648 / 642
+     - −0.122 / +0.058
+     - −0.063 / +0.188
+     - 0.282
+     - 0.187
    * - ss_res_low
      - ss, 1.62 V, 85 °C, low
-     - 63.1
-     - 68.2 to 71.0
-     - 278 / 296
-     - −0.201 / +0.076
-     - −0.109 / +0.270
-     - 0.112
-     - 0.266
+     - 63.6
+     - 67.6 to 70.3
+     - 0.160
+     - 390 / 368
+     - −0.221 / +0.080
+     - −0.134 / +0.279
+     - 0.159
+     - 0.270
 
-The lowest margins, 63.1° and 63.6°, are at code 1023 with low passives at
-1.62 V and 85 °C. The open-loop gain falls below 70 dB at the ends of the swing at
-every hot corner at 1.62 V, as it does at ss_cold and sf_cold in CI.
+The lowest margins, 63.6° and 64.3°, are at code 1023 with low passives at
+1.62 V and 85 °C, where the crossover is highest (9.4 and 9.6 MHz). The
+open-loop gain falls below 70 dB at the ends of the swing at every corner at
+1.62 V and 85 °C, as it does at the slow corners of the lock. The tail keeps
+the least voltage, 0.099 V, at ss_high_supply, where the degeneration's drop
+is largest against the pair's gate-source voltage. fs_hot bows the end-point
+INL negative (−0.341 LSB at code 255, gain error −0.95 %) where every other
+corner but ff_low_supply bows it positive. Its largest DNL steps are at codes
+31 and 64.

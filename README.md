@@ -89,35 +89,37 @@ bench of both configurations. `make layout-png` draws doc/ladder_layout.png.
 
 The ladder is drawn and every bench simulates its extraction with wire
 resistance, with the OTA, the bias and the decoder from their schematic and
-gate netlists. The figures below are from the CI run of 25 December 2026 on a
-clean clone of commit c2c7f7d (`.ci/run` with an empty HOME, which calls
-`make test` and so `signoff run` on both configurations). The linearity rows
-ran 20 fixed seeds at each of the five corners of the locked limits (tt,
-ss_cold, ss_hot, ff_cold, sf_cold), 100 sweeps. The model rows come from the
-real-number model with its parameters from block simulations at the same
-corner, compared with a clocked transistor run of dac_core (the ladder, OTA
-and bias) driven by the register's 21 lines over the function bench's 64
-codes. The run ended with SIGNOFF PASS for signoff/dac.toml (17 of 17 rows
-met, the three planted faults caught) and for signoff/ladder.toml (DRC, LVS,
-extraction, the dnl row at five corners, the planted layout fault caught), in
-25 minutes on 8 cores and 154.7 core-minutes. The stretch row sfdr is printed
-and gates nothing. It is missed and listed in signoff/pending.
+gate netlists. The figures below are from the CI run of 26 December 2026 on a
+clean clone of commit fba6591 (`taskset -c 0,1 bash .ci/run` with an empty
+HOME, which calls `make test` and so `signoff run` on both configurations).
+The linearity rows ran 20 fixed seeds at each of the five corners of the
+locked limits (tt, ss_cold, ss_hot, ff_cold, sf_cold), 100 sweeps. The model
+rows come from the real-number model with its parameters from block
+simulations at the same corner, compared with a clocked transistor run of
+dac_core (the ladder, OTA and bias) driven by the register's 21 lines over the
+function bench's 64 codes. The run ended with SIGNOFF PASS for
+signoff/dac.toml (17 of 17 rows met, the three planted faults caught) and for
+signoff/ladder.toml (DRC, LVS, extraction, the dnl row at five corners, the
+planted layout fault caught), in 31.8 minutes on two cores and 58.1
+core-minutes; other runs shared the machine's other six cores for its first
+nine minutes. The stretch rows (end-point INL within ±0.75 LSB, and SFDR) are
+printed and gate nothing. Both are met.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| DNL | ±0.8 LSB | −0.503 / +0.231 LSB | ss_cold / sf_cold, mismatch | extracted ladder, CI run | met |
-| end-point INL | ±1.5 LSB | −0.321 / +0.565 LSB | sf_cold / ff_cold, mismatch | extracted ladder, CI run | met |
-| end-point INL, stretch | ±0.75 LSB | −0.321 / +0.565 LSB | sf_cold / ff_cold, mismatch | extracted ladder, CI run | met |
-| midscale offset | ±8 mV | −3.42 / +2.63 mV | ss_cold / sf_cold, mismatch | extracted ladder, CI run | met |
+| DNL | ±0.8 LSB | −0.504 / +0.231 LSB | ss_cold / sf_cold, mismatch | extracted ladder, CI run | met |
+| end-point INL | ±1.5 LSB | −0.330 / +0.563 LSB | sf_cold / ff_cold, mismatch | extracted ladder, CI run | met |
+| end-point INL, stretch | ±0.75 LSB | −0.330 / +0.563 LSB | sf_cold / ff_cold, mismatch | extracted ladder, CI run | met |
+| midscale offset | ±8 mV | −5.43 / +6.19 mV | ff_cold / ff_cold, mismatch | extracted ladder, CI run | met |
 | ladder DNL magnitude, nominal devices | ≤ 0.8 LSB | 0.168 LSB | ss_cold | extracted ladder, CI run (signoff/ladder.toml) | met |
-| full-scale settling to 0.5 LSB | ≤ 800 ns | 489 ns (falling) | ss_hot | extracted ladder, CI run | met |
-| phase margin, codes 0, 512, 1023 | ≥ 55° | 64.5° | ff_cold, code 1023 | extracted ladder, CI run | met |
-| start-up after the supply ramp | ≤ 20 µs | 0.204 µs | ss_hot | extracted ladder, CI run | met |
-| function at typical | 0 codes wrong | 0 (worst 0.232 LSB) | tt | extracted ladder, CI run | met |
-| function at every corner | 0 codes wrong | 0 (worst 0.247 LSB) | all five | extracted ladder, CI run | met |
-| power, VDD plus VREF, 1 MHz | ≤ 0.8 mW | 0.452 mW | tt | extracted ladder, CI run | met |
-| model against transistors, 64 codes | ≤ 1 LSB | 0.120 LSB | ff_cold, code 520 | model against extracted ladder, CI run | met |
-| SFDR, 100 kHz full-scale sine, stretch | ≥ 66 dBc | 56.4 dBc | ss_hot | model, CI run | missed, in signoff/pending |
+| full-scale settling to 0.5 LSB | ≤ 800 ns | 671 ns (rising) | ss_hot | extracted ladder, CI run | met |
+| phase margin, codes 0, 512, 1023 | ≥ 55° | 68.7° | sf_cold, code 1023 | extracted ladder, CI run | met |
+| start-up after the supply ramp | ≤ 20 µs | 0.307 µs | ss_hot | extracted ladder, CI run | met |
+| function at typical | 0 codes wrong | 0 (worst 0.227 LSB) | tt | extracted ladder, CI run | met |
+| function at every corner | 0 codes wrong | 0 (worst 0.244 LSB) | all five | extracted ladder, CI run | met |
+| power, VDD plus VREF, 1 MHz | ≤ 0.8 mW | 0.551 mW | tt | extracted ladder, CI run | met |
+| model against transistors, 64 codes | ≤ 1 LSB | 0.116 LSB | ff_cold, code 1023 | model against extracted ladder, CI run | met |
+| SFDR, 100 kHz full-scale sine, stretch | ≥ 66 dBc | 69.1 dBc | ss_cold | model, CI run | met |
 | decoder testbench, 1024 codes | 0 failures | 0 (2051 checks) | | RTL and model, Icarus, CI run | met |
 | decoder outputs unknown after reset | 0 | 0 | | RTL, Icarus, CI run | met |
 | decoder setup slack, 5 % derate | ≥ 0 ns | 7.38 ns | slow Liberty | routed decoder, stock flow, CI run | met |
@@ -126,19 +128,41 @@ and gates nothing. It is missed and listed in signoff/pending.
 
 Per corner, from the same run:
 
-| corner | settling rise / fall (ns) | phase margin at 0 / 512 / 1023 (°) | unity gain (MHz) | start-up (µs) | power (mW) | model error (LSB) | SFDR (dBc) |
+| corner | settling rise / fall (ns) | phase margin at 0 / 512 / 1023 (°) | unity gain (MHz) | start-up (µs) | power (mW) | model error (LSB) | model SFDR (dBc) |
 |---|---|---|---|---|---|---|---|
-| tt | 314 / 346 | 73.8 / 71.2 / 66.6 | 5.5 to 5.7 | 0.133 | 0.452 | 0.112 | 65.6 |
-| ss_cold | 437 / 471 | 76.4 / 73.6 / 67.9 | 3.9 to 4.1 | 0.181 | 0.318 | 0.110 | 56.9 |
-| ss_hot | 460 / 489 | 75.9 / 73.0 / 67.7 | 3.4 to 3.6 | 0.204 | 0.317 | 0.105 | 56.4 |
-| ff_cold | 216 / 247 | 70.5 / 68.3 / 64.5 | 8.3 to 8.6 | 0.090 | 0.648 | 0.120 | 74.8 |
-| sf_cold | 338 / 362 | 73.1 / 70.4 / 65.1 | 5.0 to 5.2 | 0.135 | 0.366 | 0.112 | 59.3 |
+| tt | 508 / 498 | 78.3 / 75.4 / 71.6 | 9.4 to 10.3 | 0.209 | 0.551 | 0.100 | 71.6 |
+| ss_cold | 640 / 621 | 81.0 / 77.1 / 72.3 | 7.1 to 7.8 | 0.282 | 0.383 | 0.060 | 69.1 |
+| ss_hot | 671 / 651 | 80.0 / 75.9 / 71.4 | 6.3 to 6.9 | 0.307 | 0.383 | 0.090 | 73.1 |
+| ff_cold | 379 / 374 | 75.9 / 73.5 / 70.4 | 13.3 to 14.4 | 0.143 | 0.793 | 0.116 | 70.8 |
+| sf_cold | 504 / 486 | 77.0 / 73.2 / 68.7 | 8.8 to 9.6 | 0.209 | 0.443 | 0.100 | 69.3 |
 
-The model's SFDR is set by its second harmonic. Its rising and falling time
-constants are fitted on full-scale steps that end at 1.4 V and 0.4 V, and they
-differ most at the slow corners (52.0 against 30.3 ns at ss_hot, 21.9 against
-19.1 ns at ff_cold), so the model delays the two halves of the sine
-differently.
+The stretch SFDR row is judged on the model. The transistor sine bench
+(`make sine`, run of 26 December 2026 on a clean clone of commit fba6591)
+drives dac_core and the model with the same 51 cycles in 512 updates and
+counts spurs up to 500 kHz:
+
+| corner | SFDR, transistors / model (dBc) | h2, transistors / model (dBc) | h3, transistors / model (dBc) | summing node's swing (mV) |
+|---|---|---|---|---|
+| tt | 70.4 / 71.4 | −70.4 / −71.4 | −87.3 / −90.7 | 50.9 |
+| ss_cold | 69.8 / 69.0 | −69.8 / −69.0 | −80.2 / −83.9 | 52.1 |
+| ss_hot | 74.7 / 72.9 | −75.6 / −72.9 | −78.7 / −82.3 | 55.3 |
+| ff_cold | 71.7 / 70.7 | −71.7 / −70.7 | −91.0 / −98.3 | 49.3 |
+| sf_cold | 67.8 / 69.1 | −67.8 / −69.1 | −82.8 / −86.1 | 54.1 |
+
+With the first OTA, runs outside the project put the transistors' SFDR at
+the slow corners at 55.8 to 59.4 dBc, set by the third harmonic: the summing
+node took about half of each update's step, beyond the input pair's linear
+range, and the first stage slewed. The model, whose rising and falling time
+constants were then fitted on full-scale steps, missed the row through its
+second harmonic instead. Cf across Rf now makes each update a first-order
+step of about Rf·Cf, and the degenerated pair holds the summing node's swing
+to a quarter of its linear range or less (design notes, "Sine purity"). The
+transistors' SFDR is now set by the second harmonic at four corners, from
+rising steps whose time constant is 0.7 to 1.8 ns longer than falling ones,
+and at ss_hot by the codes' own spur at 232 kHz (−74.3 dBc for the ideal
+codes). The model follows that second
+harmonic within 3 dB at every corner. Its third harmonic lies 3.3 to 7.3 dB
+below the transistors', which signoff/pending lists.
 
 Power is a row at typical only. The other corners' power is printed by the
 same function bench.
@@ -178,10 +202,10 @@ build/function_tt.png:
 
 The tests build the decoder netlist and the layout, run the measurement
 scripts' tests and run `signoff run` on every configuration in signoff/, with
-JOBS set to the machine's core count (25 minutes on 8 cores). `.ci/run` prints
-the user plus system CPU of `make test` in core-minutes at its end, shared out
-by bench, against a budget of 160 core-minutes (about 85 minutes on a 2-core
-machine):
+JOBS set to the machine's core count (32 minutes on two cores in the run
+named under Results). `.ci/run` prints the user plus system CPU of `make test`
+in core-minutes at its end, shared out by bench. The project's budget is 60
+minutes on two cores:
 
     make test
 
@@ -191,9 +215,11 @@ five corners of the lock (the bench has no row, so `signoff run` leaves it
 out).
 
 `make sine` drives dac_core on the extracted ladder and the model with the same
-full-scale sine of about 100 kHz at the five corners of the lock, and writes
-the SFDR and harmonics of both to build/sine/table.md. This bench has no row
-either.
+full-scale sine of about 100 kHz (51 cycles in 512 updates) at the five
+corners of the lock, and writes the SFDR, the second to fifth harmonics and
+the summing node's peak swing of the transistors, with the model's SFDR and
+second and third harmonics beside them, to build/sine/table.md. This bench
+has no row either.
 
 `make flow` runs the decoder through the kit's stock OpenROAD flow, as the
 decoder_flow bench does. `make datasheet-plots` runs the linearity, step, loop,
@@ -226,6 +252,6 @@ of the other tools is missing.
 | doc/datasheet.rst | the datasheet: pins, electrical table per corner, curves, noise, drivers, adaptation to a 1.8 V process |
 | doc/design_review.rst | faults found in the plan, with their fixes and the runs that cover them |
 | doc/design_notes.rst | design failures met while building, with cause and fix, and the crossings |
-| doc/function_tt.png | the function bench at typical, from `make main` on a clean clone of commit c2c7f7d |
+| doc/function_tt.png | the function bench at typical, from `make main` on a clean clone of commit fba6591 |
 | doc/ladder_layout.png | the drawn core, from `make layout-png` |
 | doc/linearity_tt.png, doc/step_tt.png, doc/loop_tt.png, doc/spectrum_tt.png | the datasheet's curves at tt, from `make datasheet-plots` |
