@@ -27,7 +27,6 @@ LEAD_IN = 4
 
 # the model's samples are at its own clock edges, which the marker's edges match to within a picosecond
 SAMPLE_SLIP_NS = 0.1
-STOP_MARGIN_S = 0.1e-6
 STEP_SLIP_S = 1e-12
 
 
@@ -44,18 +43,12 @@ def sample_instants(edges, points):
     return (start + period * share - measure.SAMPLE_LEAD).ravel()
 
 
-def marker_edges(count):
-    return measure.FIRST_UPDATE_S + measure.UPDATE_PERIOD_S * np.arange(count + 1) + 0.5 * measure.LINE_EDGE_S
-
-
 # a flat source with a corner at every sample instant puts a step on each, so out is never
 # interpolated. Interpolation between 5 ns steps left about 20 uv of noise on the samples.
 def line_include(codes, points):
-    edges = marker_edges(len(codes))
-    instants = [(instant, 0) for instant in sample_instants(edges, points)]
-    stop = edges[-1] + STOP_MARGIN_S
+    instants = [(instant, 0) for instant in sample_instants(measure.marker_edges(len(codes)), points)]
     return (measure.line_sources(codes) + measure.pwl_source("vsample", "sample", instants) + "\n"
-            + f".csparam stop_time={stop:.10g}\n")
+            + measure.stop_parameter(len(codes)))
 
 
 def transistor_record(table, updates, lead_in, points):

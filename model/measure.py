@@ -31,6 +31,8 @@ RESET_CODE = 512
 FIRST_UPDATE_S = 1.5e-6
 UPDATE_PERIOD_S = 1e-6
 LINE_EDGE_S = 1e-9
+# a line-driven transient runs this far past the last update
+STOP_MARGIN_S = 0.1e-6
 # a line read within a tenth of vdd of a rail
 RAIL_SHARE = 0.1
 
@@ -429,6 +431,16 @@ def pwl_source(name, node, corners):
     pairs = [f"{time:.10g} {'{vdd}' if level else '0'}" for time, level in corners]
     rows = [" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
     return f"{name} {node} 0 pwl(" + "\n+ ".join(rows) + ")"
+
+
+# the marker's edges, halfway up each of its ramps, where each update starts and where the last one ends
+def marker_edges(count):
+    return FIRST_UPDATE_S + UPDATE_PERIOD_S * np.arange(count + 1) + 0.5 * LINE_EDGE_S
+
+
+# a transient's stop time, STOP_MARGIN_S past the marker's last edge, as the decks' parameter
+def stop_parameter(count):
+    return f".csparam stop_time={marker_edges(count)[-1] + STOP_MARGIN_S:.10g}\n"
 
 
 # a clock's falling edges would add breakpoints halfway through every update, so a marker stands in

@@ -114,12 +114,6 @@ def figure(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-# the lines and the marker, and a stop time 0.1 us past the last update
-def stepped_lines(codes):
-    stop = measure.FIRST_UPDATE_S + len(codes) * measure.UPDATE_PERIOD_S + 0.1e-6
-    return measure.line_sources(codes) + f".csparam stop_time={stop:.10g}\n"
-
-
 def block_parameters(bench):
     ladder = measure.ladder_block(read_table(
         bench.spice("model/ladder_legs.sp", "ladder_legs.txt"), measure.LADDER_COLUMNS, scale="run"))
@@ -128,7 +122,8 @@ def block_parameters(bench):
                     {"vcm_level": ladder["vcm"], "rf": ladder["rf"], "rth": ladder["rth"]}),
         measure.OTA_COLUMNS, scale="point"))
     loop = measure.closed_loop(ladder, ota)
-    bench.path("loop_steps.inc").write_text(stepped_lines(measure.STEP_CODES))
+    codes = measure.STEP_CODES
+    bench.path("loop_steps.inc").write_text(measure.line_sources(codes) + measure.stop_parameter(len(codes)))
     table = read_table(bench.spice("model/loop_steps.sp", "loop_steps.txt"), measure.STEP_COLUMNS)
     steps = measure.step_areas(table, measure.STEP_CODES, bench.lsb)
     step = measure.step_parameters(steps)
