@@ -192,12 +192,14 @@ signoff/pending, which `signoff run` prints.
 
 ## Usage
 
-On a fresh machine with the tools below, the main job builds the decoder
-netlist and the ladder's layout, runs the function bench (64 spread codes at
-1 MS/s through the whole DAC and its decoder, on the extracted ladder) at
-typical, about 5 minutes on an idle core, and plots it to
-build/function_tt.png:
+On a fresh machine with the tools below, install the Python packages that the
+scripts import, NumPy and matplotlib, as `.ci/run` does. The main job then
+builds the decoder netlist and the ladder's layout, runs the function bench
+(64 spread codes at 1 MS/s through the whole DAC and its decoder, on the
+extracted ladder) at typical, about 5 minutes on an idle core, and plots it
+to build/function_tt.png:
 
+    python3 -m pip install -r requirements.txt
     make main
 
 The tests build the decoder netlist and the layout, run the measurement
