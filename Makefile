@@ -35,8 +35,8 @@ signoff: netlist layout
 
 # each block's shortest benches at the corners beyond the lock, outside CI
 # nominal devices, because a crossing looks for a block that stops working
-CROSSINGS := fs_hot sf_hot ss_high_supply ff_low_supply ff_res_high ss_res_low
-CROSSING_BENCHES := loop step startup linearity function
+CROSSINGS := fs_hot sf_hot ss_high_supply ff_low_supply ff_hot ff_res_high ss_res_low
+CROSSING_BENCHES := loop step startup powerdown linearity function inl_bow
 
 crossings: netlist layout
 	rm -rf build/crossings
@@ -46,14 +46,14 @@ crossings: netlist layout
 		xargs -P $(JOBS) -n 2 sh -c 'signoff sim crossings/crossings.toml $$1 --corner $$0 --samples 0 -j 1 \
 			--out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1 || \
 			echo "run failed: $$0 $$1" >> build/crossings/failed.txt'
-	@grep -h "^row \|^linearity " build/crossings/*.log | tee build/crossings/rows.txt
+	@grep -h "^row \|^linearity \|^powerdown \|^inl_bow " build/crossings/*.log | tee build/crossings/rows.txt
 	@if [ -s build/crossings/failed.txt ]; then cat build/crossings/failed.txt; exit 1; fi
 
 # leg driver resistance at the five corners of the lock, outside CI
 # the bench has no row, so signoff run leaves it out
 DRIVER_CORNERS := tt ss_cold ss_hot ff_cold sf_cold
-DRIVER_FIGURES := r_up_ohm r_down_ohm r_ratio i_up_ua i_down_ua
-DRIVER_TITLES := pull-up (ohm)|pull-down (ohm)|ratio|sourced (uA)|sunk (uA)
+DRIVER_FIGURES := r_up_ohm r_down_ohm r_ratio i_up_ua i_down_ua i_leak_na
+DRIVER_TITLES := pull-up (ohm)|pull-down (ohm)|ratio|sourced (uA)|sunk (uA)|off pull-up leakage (nA)
 
 drivers:
 	rm -rf build/drivers

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Pull-up and pull-down resistance of the leg driver, as the slope at the leg's working point.
+"""Pull-up and pull-down resistance of the leg driver, as the slope at the leg's working point,
+and the leakage that the driver pulling down draws from vref.
 
 Usage: driver.py [DATA]   (default: $SIGNOFF_DIR/driver.txt)
 """
@@ -10,7 +11,8 @@ import numpy as np
 from wavetable import BenchDataError, load_bench_table
 
 SWEEP = "v-sweep"
-COLUMNS = [SWEEP, "v(vref_up)", "v(out_up)", "i(vsense_up)", "v(out_down)", "i(vsense_down)"]
+COLUMNS = [SWEEP, "v(vref_up)", "v(out_up)", "i(vsense_up)", "v(out_down)", "i(vsense_down)",
+           "i(vref_down_source)"]
 LOW, WORKING, HIGH = 0, 1, 2
 
 
@@ -26,6 +28,11 @@ def analyse(table):
         raise BenchDataError(f"the pull-up leg carries {1e6 * source[WORKING]:.3f} uA, not a sourced current")
     if not sink[WORKING] > 0:
         raise BenchDataError(f"the pull-down leg carries {-1e6 * sink[WORKING]:.3f} uA, not a sunk current")
+
+    # the reference source delivers the off driver's leakage, so its branch current is negative
+    leakage = -table["i(vref_down_source)"][WORKING]
+    if not leakage > 0:
+        raise BenchDataError(f"the pulled-down driver draws {1e9 * leakage:.4g} nA from vref, not a leakage")
 
     # slope between the two load points either side of the working point
     drop_up = table["v(vref_up)"] - table["v(out_up)"]
@@ -43,6 +50,7 @@ def analyse(table):
         "r_up_ohm": float(r_up),
         "r_down_ohm": float(r_down),
         "r_ratio": float(r_up / r_down),
+        "i_leak_na": 1e9 * float(leakage),
     }
 
 
@@ -56,6 +64,7 @@ def main(argv):
     print(f"r_up_ohm = {result['r_up_ohm']:.2f}")
     print(f"r_down_ohm = {result['r_down_ohm']:.2f}")
     print(f"r_ratio = {result['r_ratio']:.4f}")
+    print(f"i_leak_na = {result['i_leak_na']:.4g}")
 
 
 if __name__ == "__main__":

@@ -12,6 +12,7 @@ vclk clk_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 rclk clk_source clk 1k
 vrst rst_source 0 pwl(0 0 0.8u 0 0.801u {vdd})
 rrst rst_source rst_n 1k
+rpd 0 pd 1k
 
 * the control block writes each bit's waveform before the run
 vcode9 drive9 0 pwl(0 0 1 0)
@@ -35,7 +36,7 @@ rcode2 drive2 code2 1k
 rcode1 drive1 code1 1k
 rcode0 drive0 code0 1k
 
-xdac vdd 0 vref clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out dac
+xdac vdd 0 vref clk rst_n pd code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out dac
 
 * 10 pf load, at least 10 pf at every corner: 10.2 pf at low capacitance, 11.4 nominal, 12.8 high
 xcload out 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5

@@ -67,9 +67,9 @@ rb4 b4_source b4 1k
 rb5 b5_source b5 1k
 
 * dac
-xladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm 0 ladder
-xota vcm s out out ibias vdd 0 ota
-xbias ibias vdd 0 bias
+xladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm pd_n vdd 0 ladder
+xota vcm s out out ibias pd_n vdd 0 ota
+xbias ibias 0 pd_n vdd 0 bias
 cload out 0 10p
 
 * every code from the previous code's solution

@@ -3,6 +3,7 @@ loop gain of the dac loop at the ota output
 * supplies
 vsup_ota vdd_ota 0 {vdd}
 vsup_bias vdd_bias 0 {vdd}
+vsup_ladder vdd_ladder 0 {vdd}
 vsup_ref vref_src 0 {vref}
 r_vref vref_src vref 10
 
@@ -52,10 +53,10 @@ rb4 db4 b4 1k
 rb5 db5 b5 1k
 
 * dac core
-xladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm 0 ladder
+xladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm pd_n vdd_ladder 0 ladder
 * cf's far plate sits on the load side of the break with rf, so the loop gain carries both
-xota vcm s oa out ibias vdd_ota 0 ota
-xbias ibias vdd_bias 0 bias
+xota vcm s oa out ibias pd_n vdd_ota 0 ota
+xbias ibias 0 pd_n vdd_bias 0 bias
 
 * 10 pf load, at least 10 pf at every corner: 10.2 pf at low capacitance, 11.4 nominal, 12.8 high
 xc_load out 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5

@@ -30,9 +30,9 @@ rb4 0 b4 1k
 rb5 0 b5 1k
 
 * dac
-xladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm 0 ladder
-xota vcm s out out ibias vdd 0 ota
-xbias ibias vdd 0 bias
+xladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm pd_n vdd 0 ladder
+xota vcm s out out ibias pd_n vdd 0 ota
+xbias ibias 0 pd_n vdd 0 bias
 
 * 10 pf load, at least 10 pf at every corner: 10.2 pf at low capacitance, 11.4 nominal, 12.8 high
 xc_load out 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5

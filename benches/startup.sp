@@ -16,6 +16,9 @@ xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 vrst rst_source 0 pwl(0 0 7u 0 7.001u {vdd})
 rrst rst_source rst_n 1k
 
+* awake
+rpd 0 pd 1k
+
 * code 512, which the register ignores while in reset
 rcode9 vdd code9 1k
 rcode8 0 code8 1k
@@ -28,7 +31,7 @@ rcode2 0 code2 1k
 rcode1 0 code1 1k
 rcode0 0 code0 1k
 
-xdac vdd 0 vref clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out dac
+xdac vdd 0 vref clk rst_n pd code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out dac
 
 * 10 pf load, at least 10 pf at every corner: 10.2 pf at low capacitance, 11.4 nominal, 12.8 high
 xcload out 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5

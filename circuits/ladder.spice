@@ -1,30 +1,30 @@
-.subckt ladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm vss
+.subckt ladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm pd_n vdd vss
 
 * leg drivers
 * abutted in one row under the array, driver slot i under the a-unit at position 3i + 1
-xdrv_t0 t0 dt0 vref vss leg_driver
-xdrv_t1 t1 dt1 vref vss leg_driver
-xdrv_t2 t2 dt2 vref vss leg_driver
-xdrv_t3 t3 dt3 vref vss leg_driver
-xdrv_t4 t4 dt4 vref vss leg_driver
-xdrv_t5 t5 dt5 vref vss leg_driver
-xdrv_t6 t6 dt6 vref vss leg_driver
-xdrv_t7 t7 dt7 vref vss leg_driver
-xdrv_t8 t8 dt8 vref vss leg_driver
-xdrv_t9 t9 dt9 vref vss leg_driver
-xdrv_t10 t10 dt10 vref vss leg_driver
-xdrv_t11 t11 dt11 vref vss leg_driver
-xdrv_t12 t12 dt12 vref vss leg_driver
-xdrv_t13 t13 dt13 vref vss leg_driver
-xdrv_t14 t14 dt14 vref vss leg_driver
-xdrv_b0 b0 db0 vref vss leg_driver
-xdrv_b1 b1 db1 vref vss leg_driver
-xdrv_b2 b2 db2 vref vss leg_driver
-xdrv_b3 b3 db3 vref vss leg_driver
-xdrv_b4 b4 db4 vref vss leg_driver
-xdrv_b5 b5 db5 vref vss leg_driver
+xdrv_t0 t0 dt0 vref vdd vss leg_driver
+xdrv_t1 t1 dt1 vref vdd vss leg_driver
+xdrv_t2 t2 dt2 vref vdd vss leg_driver
+xdrv_t3 t3 dt3 vref vdd vss leg_driver
+xdrv_t4 t4 dt4 vref vdd vss leg_driver
+xdrv_t5 t5 dt5 vref vdd vss leg_driver
+xdrv_t6 t6 dt6 vref vdd vss leg_driver
+xdrv_t7 t7 dt7 vref vdd vss leg_driver
+xdrv_t8 t8 dt8 vref vdd vss leg_driver
+xdrv_t9 t9 dt9 vref vdd vss leg_driver
+xdrv_t10 t10 dt10 vref vdd vss leg_driver
+xdrv_t11 t11 dt11 vref vdd vss leg_driver
+xdrv_t12 t12 dt12 vref vdd vss leg_driver
+xdrv_t13 t13 dt13 vref vdd vss leg_driver
+xdrv_t14 t14 dt14 vref vdd vss leg_driver
+xdrv_b0 b0 db0 vref vdd vss leg_driver
+xdrv_b1 b1 db1 vref vdd vss leg_driver
+xdrv_b2 b2 db2 vref vdd vss leg_driver
+xdrv_b3 b3 db3 vref vdd vss leg_driver
+xdrv_b4 b4 db4 vref vdd vss leg_driver
+xdrv_b5 b5 db5 vref vdd vss leg_driver
 * the termination is held low through a driver of its own, so it has the legs' on-resistance
-xdrv_term vss dterm vref vss leg_driver
+xdrv_term vss dterm vref vdd vss leg_driver
 
 * segment legs, 2r each
 * every 2r leg is an a-unit at position 3i + 1 and a b-unit at 68 - 3i in a row of 70
@@ -102,7 +102,7 @@ xr_f6 s out vss sky130_fd_pr__res_high_po w=0.69 l=168
 xr_f7 s out vss sky130_fd_pr__res_high_po w=0.69 l=168
 
 * common-mode divider, in the same array
-xdiv vref vcm vss vcm_divider
+xdiv vref vcm pd_n vss vcm_divider
 
 * dummies
 * one row of 70 units, closed by a dummy at both ends

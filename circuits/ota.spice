@@ -1,4 +1,4 @@
-.subckt ota inp inn out fb ibias vdd vss
+.subckt ota inp inn out fb ibias pd_n vdd vss
 
 * bias mirror
 xm_bias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -28,6 +28,11 @@ xm_drive out first vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 ad=116 as=116 pd=
 * 17.5 times the bias. The sine's fastest fall, through midscale at 3.7 v/us at ss_hot, takes
 * 76 ua into the load, cc and cf and leaves the drive pfet more than half its current
 xm_sink out ibias vss vss sky130_fd_pr__nfet_01v8 w=700 l=2 ad=203 as=203 pd=1400.58 ps=1400.58
+
+* power-down clamp, which holds the drive pfet off while the bias is off
+* 0.5 um long, because at 0.15 um its 6.9 na into stage 1's output moved out by 0.1 lsb at ff,
+* 1.98 v, 85 c
+xm_clamp_first first pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * compensation
 * 4.5 kohm puts the zero near 24 mhz, above the crossover at every corner

@@ -40,6 +40,10 @@ Pins
    * - rst_n
      - input
      - asynchronous reset, active low, sets code 512 (0.9 V)
+   * - pd
+     - input
+     - asynchronous power-down at VDD level, active high, over rst_n (see
+       "Power-down")
    * - code[9:0]
      - input
      - input code at VDD levels, changed on the falling edge of clk

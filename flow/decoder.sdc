@@ -20,3 +20,6 @@ set_load 0.05 [all_outputs]
 # 5 % on cells and nets
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
+
+# pd is asynchronous and holds every line low while the dac sleeps, so its paths are not timed
+set_false_path -from [get_ports pd]

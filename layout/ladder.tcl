@@ -85,6 +85,17 @@ select top cell
 set cap_half [expr {[lindex [box values] 2] * 0.005}]
 save ladder_mim
 
+# power-down switch of the divider, 120 um as twenty 6 um fingers
+# every gate is contacted above its finger at the drivers' stretched pitch, so one m1 strip
+# joins them, and the drains are the odd contacts
+set switch_fingers 20
+set switch_pitch 0.54
+clear_cell ladder_switch
+box values 0 0 0 0
+sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
+    [list w 6 l 0.15 nf $switch_fingers guard 0 min_allc 0 min_effl 0.25 topc 1 botc 0]]
+save ladder_switch
+
 # leg driver footprint, read from the cell
 
 load leg_driver -silent
@@ -141,10 +152,9 @@ proc rail_stack_x {y} {
     }
     return [expr {round(([lindex $best 0] + [lindex $best 1]) * 10) / 20.0}]
 }
-set vss_stack_y 1.50
-set vref_stack_y [expr {$driver_height - 1.50}]
-set vss_stack_x [rail_stack_x $vss_stack_y]
-set vref_stack_x [rail_stack_x $vref_stack_y]
+set vdd_stack_x [rail_stack_x $leg_driver_vdd_y]
+set vss_stack_x [rail_stack_x $leg_driver_vss_y]
+set vref_stack_x [rail_stack_x $leg_driver_vref_y]
 
 # floor plan
 # unit q sits at x = 2q, and a 2r leg in driver slot i has its a-unit at q = 3i + 1 and
@@ -175,11 +185,11 @@ foreach {leg slot} $legs {
     lappend units r_${leg}b [expr {68 - 3 * $slot}] $far $mid
 }
 lappend units r_top 33 s n5 r_n4 36 n4 n5 r_n3 30 n4 n3 r_n2 39 n2 n3 r_n1 27 n2 n1 r_n0 42 n0 n1
-lappend units r_up0 24 vcm vref r_dn0 45 vcm vss
+lappend units r_up0 24 vcm vref r_dn0 45 vcm foot
 foreach {upper index} {21 1 18 3 15 5} {
     lappend units r_up$index $upper vcm vref r_up[expr {$index + 1}] [expr {69 - $upper}] vcm vref
 }
-lappend units r_dn1 12 vcm vss r_dn2 57 vcm vss
+lappend units r_dn1 12 vcm foot r_dn2 57 vcm foot
 set index 0
 foreach q {9 60 6 63 3 66 2 67} {
     lappend units r_f$index $q collector out
@@ -213,7 +223,7 @@ set top_tracks {}
 set bottom_tracks {s 3.0 collector 1.0 n0 0.6 n2 0.6 n4 0.6 vcm 1.0}
 set top_width(out) 1.0
 set top_width(vref) 2.0
-set top_width(vss) 2.0
+set top_width(foot) 2.0
 
 foreach {name q bottom top} $units {
     set x [expr {$q * $pitch}]
@@ -255,16 +265,23 @@ foreach {net width} $bottom_tracks {
 }
 set bottom_end [expr {$y + $gap}]
 
-# drivers below the bottom channel, the vref strap overhanging their top edge by 1 um
+# drivers below the bottom channel, the vref strap overhanging their top edge by 1 um and
+# the vdd strap their bottom edge, with the vss strap between them over the vss rail
 set strap 4.0
+set vdd_strap 3.0
 set driver_top [expr {$bottom_end - 1.0 - 1.0}]
 set driver_bottom [expr {$driver_top - $driver_height}]
 set vref_strap_y [expr {$driver_top - 1.0}]
-set vss_strap_y [expr {$driver_bottom + 1.0}]
+set vss_strap_y [expr {$driver_bottom + $leg_driver_vss_y}]
+set vdd_strap_y [expr {$driver_bottom + 0.5}]
 set vss_run_x1 -10.0
 set vss_run_x2 -6.0
 set vref_run_x1 [expr {$ring_x2 + 2.4}]
 set vref_run_x2 [expr {$vref_run_x1 + 4.0}]
+
+# divider switch above the vss run and left of the ring, under the top channel
+set switch_x -8.50
+set switch_y [expr {$ring_y + 6.0}]
 
 # array
 clear_cell ladder
@@ -323,6 +340,12 @@ proc stub {x y1 y2} {
     rect m2 [expr {$x - 0.20}] [expr {min($y1, $y2)}] [expr {$x + 0.20}] [expr {max($y1, $y2)}]
 }
 
+# a single cut on a narrow m1 strip, with the kit's own landings
+proc via1_pad {x y} {
+    box values [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
+    sky130::via1_draw
+}
+
 array set driven {}
 foreach {name q bottom top} $units {
     set x [expr {$q * $pitch}]
@@ -355,14 +378,13 @@ set centre [expr {69 * $pitch / 2.0}]
 lappend track_x(s) $centre
 lappend track_x(collector) $centre
 lappend track_x(vcm) 22.0
-lappend track_x(vss) $vss_run_x1
+lappend track_x(foot) $switch_x
 lappend track_x(vref) $vref_run_x2
 foreach net [array names track_x] {
     set half [expr {$track_width($net) / 2.0}]
     set x1 [expr {[tcl::mathfunc::min {*}$track_x($net)] - 0.40}]
     set x2 [expr {[tcl::mathfunc::max {*}$track_x($net)] + 0.40}]
-    if {$net in {vss vref}} {
-        set x1 [expr {max($x1, $vss_run_x1)}]
+    if {$net eq "vref"} {
         set x2 [expr {min($x2, $vref_run_x2)}]
     }
     rect m3 $x1 [expr {$track_y($net) - $half}] $x2 [expr {$track_y($net) + $half}]
@@ -385,10 +407,12 @@ set row_x2 [expr {6 * 22 - 1.0}]
 # rail straps on met3, a via stack of four cuts to the met1 rail in every cell
 rect m3 $vss_run_x1 [expr {$vss_strap_y - $strap / 2.0}] $row_x2 [expr {$vss_strap_y + $strap / 2.0}]
 rect m3 $row_x1 [expr {$vref_strap_y - $strap / 2.0}] $vref_run_x2 [expr {$vref_strap_y + $strap / 2.0}]
+rect m3 $row_x1 [expr {$vdd_strap_y - $vdd_strap / 2.0}] $vref_run_x2 [expr {$vdd_strap_y + $vdd_strap / 2.0}]
 for {set slot 0} {$slot < 22} {incr slot} {
     set left [expr {6 * $slot - 1}]
-    foreach {x y} [list $vss_stack_x [expr {$driver_bottom + $vss_stack_y}] \
-            $vref_stack_x [expr {$driver_bottom + $vref_stack_y}]] {
+    foreach {x y} [list $vdd_stack_x [expr {$driver_bottom + $leg_driver_vdd_y}] \
+            $vss_stack_x [expr {$driver_bottom + $leg_driver_vss_y}] \
+            $vref_stack_x [expr {$driver_bottom + $leg_driver_vref_y}]] {
         set x [expr {$left + $x}]
         rect via1 [expr {$x - 0.40}] [expr {$y - 0.40}] [expr {$x + 0.40}] [expr {$y + 0.40}]
         rect m2 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
@@ -396,10 +420,9 @@ for {set slot 0} {$slot < 22} {incr slot} {
     }
 }
 
-# side runs to the top channel, vss on the left and vref on the right
-set vss_half [expr {$track_width(vss) / 2.0}]
+# side runs, vss on the left up to the divider switch and vref on the right to the top channel
 set vref_half [expr {$track_width(vref) / 2.0}]
-rect m3 $vss_run_x1 [expr {$vss_strap_y - $strap / 2.0}] $vss_run_x2 [expr {$track_y(vss) + $vss_half}]
+rect m3 $vss_run_x1 [expr {$vss_strap_y - $strap / 2.0}] $vss_run_x2 [expr {$switch_y - 3.80}]
 rect m3 $vref_run_x1 [expr {$vref_strap_y - $strap / 2.0}] $vref_run_x2 [expr {$track_y(vref) + $vref_half}]
 
 # ring to the vss run
@@ -411,11 +434,11 @@ foreach y {-80 -40 0 40 80} {
 }
 
 # driver inputs, led below the row, and the termination's input to the vss strap
+# each input climbs its driver's left edge past the vss rail, where the termination's is tied to the strap
 foreach {leg slot} $legs {
     set x [expr {6 * $slot - 1 + $driver_in_x}]
     if {$leg eq "term"} {
-        stub $x $driver_bottom [expr {$driver_bottom - 0.80}]
-        rect via2 [expr {$x - 0.20}] [expr {$driver_bottom - 0.70}] [expr {$x + 0.20}] [expr {$driver_bottom - 0.30}]
+        rect via2 [expr {$x - 0.20}] [expr {$vss_strap_y - 0.20}] [expr {$x + 0.20}] [expr {$vss_strap_y + 0.20}]
     } else {
         stub $x $driver_bottom [expr {$driver_bottom - 4.0}]
         set label_box($leg) [list [expr {$x - 0.20}] [expr {$driver_bottom - 4.0}] \
@@ -435,6 +458,56 @@ rect m4 [expr {$plate_x - 0.50}] [expr {$track_y(vcm) - 0.50}] 22.50 [expr {$tra
 rect via3 21.70 [expr {$track_y(vcm) - 0.30}] 22.30 [expr {$track_y(vcm) + 0.30}]
 rect m3 21.50 [expr {$track_y(vcm) - 0.50}] 22.50 [expr {$track_y(vcm) + 0.50}]
 
+# divider switch above the vss run, left of the ring
+place ladder_switch m_switch $switch_x $switch_y
+set switch_half [expr {$switch_fingers / 2 * $switch_pitch}]
+
+# sources down to a bar over the switch's own tap, which meets the vss run through two stacks
+for {set column 0} {$column <= $switch_fingers} {incr column 2} {
+    set x [expr {$switch_x + ($column - $switch_fingers / 2) * $switch_pitch}]
+    rect m1 [expr {$x - 0.115}] [expr {$switch_y - 4.00}] [expr {$x + 0.115}] [expr {$switch_y - 3.00}]
+}
+set bar_x1 [expr {$switch_x - $switch_half - 0.20}]
+set bar_x2 [expr {$switch_x + $switch_half + 0.20}]
+rect psd [expr {$bar_x1 + 0.20}] [expr {$switch_y - 4.70}] [expr {$bar_x2 - 0.20}] [expr {$switch_y - 3.90}]
+tap_contact $switch_x [expr {$switch_y - 4.30}]
+rect m1 $bar_x1 [expr {$switch_y - 4.80}] $bar_x2 [expr {$switch_y - 3.80}]
+foreach x [list [expr {$vss_run_x1 + 0.40}] [expr {$vss_run_x2 - 1.40}]] {
+    set y [expr {$switch_y - 4.30}]
+    rect via1 [expr {$x - 0.30}] [expr {$y - 0.30}] [expr {$x + 0.30}] [expr {$y + 0.30}]
+    rect m2 [expr {$x - 0.40}] [expr {$y - 0.40}] [expr {$x + 0.40}] [expr {$y + 0.40}]
+    rect via2 [expr {$x - 0.30}] [expr {$y - 0.30}] [expr {$x + 0.30}] [expr {$y + 0.30}]
+}
+
+# drains to an m2 plate over the fingers, and up to the foot's track on m3
+# every drain column has a row of cuts and the plate lands on m3 between them, because a
+# single cut a column left about 3 ohm of wiring in series with the switch
+set drain_y [expr {$switch_y - 0.155}]
+for {set column 1} {$column < $switch_fingers} {incr column 2} {
+    foreach offset {-2.4 -1.2 0 1.2 2.4} {
+        via1_pad [expr {$switch_x + ($column - $switch_fingers / 2) * $switch_pitch}] [expr {$drain_y + $offset}]
+    }
+}
+rect m2 [expr {$switch_x - $switch_half + 0.30}] [expr {$drain_y - 2.70}] \
+    [expr {$switch_x + $switch_half - 0.30}] [expr {$drain_y + 2.70}]
+foreach x_offset {-4.32 -2.16 0 2.16 4.32} {
+    foreach y_offset {-1.8 -0.6 0.6 1.8} {
+        via2 [expr {$switch_x + $x_offset}] [expr {$drain_y + $y_offset}]
+    }
+}
+rect m3 [expr {$switch_x - 4.80}] [expr {$drain_y - 2.20}] [expr {$switch_x + 4.80}] [expr {$drain_y + 2.20}]
+rect m3 [expr {$switch_x - 1.00}] $drain_y [expr {$switch_x + 1.00}] [expr {$track_y(foot) + 1.00}]
+
+# gates to the pd_n pin on the left
+set gate_y [expr {$switch_y + 3.12}]
+rect m1 [expr {$switch_x - $switch_half - 1.90}] [expr {$gate_y - 0.115}] \
+    [expr {$switch_x + $switch_half - 0.125}] [expr {$gate_y + 0.115}]
+via1_pad [expr {$switch_x - $switch_half - 1.60}] $gate_y
+set pin_x [expr {$switch_x - $switch_half - 2.60}]
+rect m2 $pin_x [expr {$gate_y - 0.20}] [expr {$switch_x - $switch_half - 1.45}] [expr {$gate_y + 0.20}]
+via2 $pin_x $gate_y
+rect m3 [expr {$pin_x - 0.50}] [expr {$gate_y - 0.50}] [expr {$pin_x + 0.50}] [expr {$gate_y + 0.50}]
+
 # ports
 foreach leg {t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0} {
     lappend ports $leg $label_box($leg)
@@ -443,6 +516,8 @@ lappend ports vref [list $vref_run_x1 [expr {$vref_strap_y - 0.50}] $vref_run_x2
 lappend ports s [list [expr {$centre - 0.50}] [expr {$track_y(s) - 0.50}] [expr {$centre + 0.50}] [expr {$track_y(s) + 0.50}] m3]
 lappend ports out [list [expr {$centre - 0.50}] [expr {$track_y(out) - 0.50}] [expr {$centre + 0.50}] [expr {$track_y(out) + 0.50}] m3]
 lappend ports vcm [list 21.50 [expr {$track_y(vcm) - 0.50}] 22.50 [expr {$track_y(vcm) + 0.50}] m3]
+lappend ports pd_n [list [expr {$pin_x - 0.50}] [expr {$gate_y - 0.50}] [expr {$pin_x + 0.50}] [expr {$gate_y + 0.50}] m3]
+lappend ports vdd [list $vref_run_x1 [expr {$vdd_strap_y - 0.50}] $vref_run_x2 [expr {$vdd_strap_y + 0.50}] m3]
 lappend ports vss [list $vss_run_x1 [expr {$vss_strap_y - 0.50}] $vss_run_x2 [expr {$vss_strap_y + 0.50}] m3]
 set index 1
 foreach {name area} $ports {

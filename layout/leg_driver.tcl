@@ -34,22 +34,29 @@ proc leg_driver_device {name device x y params} {
 }
 
 set leg_driver_width 6.00
-set leg_driver_height 13.85
+set leg_driver_height 18.55
+
+# via stack heights of the three rails, for the ladder's straps
+set leg_driver_vdd_y 0.75
+set leg_driver_vss_y 5.70
+set leg_driver_vref_y [expr {$leg_driver_height - 1.50}]
 
 proc leg_driver_draw {} {
     global leg_driver_width leg_driver_height
 
-    leg_driver_clear leg_driver_pre_n
-    leg_driver_clear leg_driver_out_n
-    leg_driver_clear leg_driver_pre_p
-    leg_driver_clear leg_driver_out_p
+    foreach part {pre_up_n pre_up_p pre_down_n pre_down_p out_n out_p} {
+        leg_driver_clear leg_driver_$part
+    }
     leg_driver_clear leg_driver
 
-    # devices, drains on the odd contacts
-    leg_driver_device leg_driver_pre_n nfet_01v8 0.865 3.40 {w 1 nf 1 topc 1 botc 0}
-    leg_driver_device leg_driver_out_n nfet_01v8 3.295 3.15 {w 1.5 nf 4 topc 1 botc 0}
-    leg_driver_device leg_driver_pre_p pfet_01v8 1.085 6.60 {w 2 nf 2 topc 0 botc 1}
-    leg_driver_device leg_driver_out_p pfet_01v8_lvt 3.495 8.525 {w 5.85 nf 4 l 0.35 min_effl 0.185 topc 0 botc 1}
+    # devices, drains on the odd contacts, except the vdd pfet's, which faces its nfet's drain
+    # the pull-up's pre-driver sits below the vss rail, its pfet in a well of its own on vdd
+    leg_driver_device leg_driver_pre_up_n nfet_01v8 1.40 2.895 {w 2 nf 1 topc 0 botc 1}
+    leg_driver_device leg_driver_pre_up_p pfet_01v8 3.90 3.23 {w 2 nf 1 topc 1 botc 0}
+    leg_driver_device leg_driver_pre_down_n nfet_01v8 0.865 8.10 {w 1 nf 1 topc 1 botc 0}
+    leg_driver_device leg_driver_out_n nfet_01v8 3.295 7.85 {w 1.5 nf 4 topc 1 botc 0}
+    leg_driver_device leg_driver_pre_down_p pfet_01v8 0.865 11.30 {w 2 nf 1 topc 0 botc 1}
+    leg_driver_device leg_driver_out_p pfet_01v8_lvt 3.495 13.225 {w 5.85 nf 4 l 0.35 min_effl 0.185 topc 0 botc 1}
 
     set top $leg_driver_height
     set right $leg_driver_width
@@ -57,66 +64,86 @@ proc leg_driver_draw {} {
     # rails
     # the rails stop 0.1 um short of both edges, so abutted cells meet only through the
     # ladder's straps and the supply nets extract as a tree instead of a ladder of loops
-    leg_driver_rect m1 0.10 0 [expr {$right - 0.10}] 2.00
+    leg_driver_rect m1 0.10 0 [expr {$right - 0.10}] 1.50
+    leg_driver_rect m1 0.10 4.70 [expr {$right - 0.10}] 6.70
     leg_driver_rect m1 0.10 [expr {$top - 2.00}] [expr {$right - 0.10}] $top
 
-    # substrate tap under vss
-    # one contact each, because every cut of a long contact strip extracts as its own branch
-    leg_driver_rect psd 0.30 0.60 5.70 1.40
-    leg_driver_rect psc 2.915 0.915 3.085 1.085
-    leg_driver_rect li 2.835 0.835 3.165 1.165
-    leg_driver_rect mcon 2.915 0.915 3.085 1.085
+    # vdd well and its tap
+    # one contact on each tap, because every cut of a long contact strip extracts as its own branch
+    leg_driver_rect nwell 3.20 0 5.80 4.70
+    leg_driver_rect nsd 3.50 0.35 5.50 1.15
+    leg_driver_rect nsc 4.815 0.665 4.985 0.835
+    leg_driver_rect li 4.735 0.585 5.065 0.915
+    leg_driver_rect mcon 4.815 0.665 4.985 0.835
 
-    # well and its tap under vref
-    leg_driver_rect nwell 0 4.80 $right [expr {$top - 0.40}]
+    # substrate tap under vss
+    leg_driver_rect psd 0.30 5.30 5.70 6.10
+    leg_driver_rect psc 2.915 5.615 3.085 5.785
+    leg_driver_rect li 2.835 5.535 3.165 5.865
+    leg_driver_rect mcon 2.915 5.615 3.085 5.785
+
+    # vref well and its tap
+    leg_driver_rect nwell 0 9.50 $right [expr {$top - 0.40}]
     leg_driver_rect nsd 0.30 [expr {$top - 1.40}] 5.70 [expr {$top - 0.60}]
     leg_driver_rect nsc 2.915 [expr {$top - 1.085}] 3.085 [expr {$top - 0.915}]
     leg_driver_rect li 2.835 [expr {$top - 1.165}] 3.165 [expr {$top - 0.835}]
     leg_driver_rect mcon 2.915 [expr {$top - 1.085}] 3.085 [expr {$top - 0.915}]
 
     # sources to the rails
+    leg_driver_rect m1 4.005 1.30 4.235 2.30
+    leg_driver_rect m1 1.065 3.80 1.295 4.90
     foreach x {0.645 2.215 3.295 4.375} {
-        leg_driver_rect m1 [expr {$x - 0.115}] 1.00 [expr {$x + 0.115}] 3.00
+        leg_driver_rect m1 [expr {$x - 0.115}] 5.70 [expr {$x + 0.115}] 7.70
     }
-    foreach x {0.545 1.625 2.215 3.495 4.775} {
-        leg_driver_rect m1 [expr {$x - 0.115}] 7.50 [expr {$x + 0.115}] [expr {$top - 1.00}]
+    foreach x {0.645 2.215 3.495 4.775} {
+        leg_driver_rect m1 [expr {$x - 0.115}] 12.20 [expr {$x + 0.115}] [expr {$top - 1.00}]
     }
 
-    # in
-    leg_driver_rect m1 0.67 5.165 1.50 5.395
-    leg_driver_rect m1 0.32 4.06 0.95 5.395
-    leg_driver_via1 0.50 4.74
-    leg_driver_rect m2 2.80 0 3.20 1.20
-    leg_driver_rect m2 0.30 0.80 3.20 1.20
-    leg_driver_rect m2 0.30 0.80 0.70 4.92
+    # in, up the left edge to every pre-driver gate
+    leg_driver_rect m2 0.30 0 0.70 9.62
+    leg_driver_via1 0.50 1.775
+    leg_driver_rect m1 0.32 1.66 1.545 1.89
+    leg_driver_rect m2 0.30 4.24 4.05 4.50
+    leg_driver_via1 3.90 4.37
+    leg_driver_rect m1 0.32 8.76 0.95 10.095
+    leg_driver_rect m1 0.67 9.865 1.01 10.275
+    leg_driver_via1 0.50 9.44
 
-    # mid
-    leg_driver_via1 1.085 3.40
-    leg_driver_via1 1.085 6.60
-    leg_driver_rect m2 0.955 3.22 1.215 6.78
-    leg_driver_rect m2 0.955 4.56 2.48 4.92
-    leg_driver_via1 2.35 4.74
-    leg_driver_rect m1 2.17 4.06 2.63 5.395
-    leg_driver_rect m1 2.34 4.06 4.25 4.29
-    leg_driver_rect m1 2.34 5.165 5.33 5.395
+    # gate_up, from the vdd pre-driver up the right edge to the output pfet
+    leg_driver_rect m1 1.505 2.90 3.795 3.13
+    leg_driver_via1 2.65 3.015
+    leg_driver_rect m2 2.52 2.88 5.63 3.15
+    leg_driver_rect m2 5.37 2.88 5.63 10.11
+    leg_driver_rect m1 2.34 9.865 5.65 10.095
+    leg_driver_via1 5.50 9.98
+
+    # gate_down, from the vref pre-driver to the output nfet
+    leg_driver_via1 1.085 8.10
+    leg_driver_via1 1.085 11.30
+    leg_driver_rect m2 0.955 7.92 1.215 11.48
+    leg_driver_rect m2 0.955 9.26 2.48 9.62
+    leg_driver_via1 2.35 9.44
+    leg_driver_rect m1 2.17 8.76 2.63 9.62
+    leg_driver_rect m1 2.34 8.76 4.25 8.99
 
     # out
     foreach x {2.755 3.835} {
-        leg_driver_via1 $x 3.15
+        leg_driver_via1 $x 7.85
     }
     foreach x {2.855 4.135} {
-        leg_driver_via1 $x 8.35
+        leg_driver_via1 $x 13.05
     }
-    leg_driver_rect m2 2.625 3.02 3.965 3.28
-    leg_driver_rect m2 2.625 8.22 4.265 8.48
-    leg_driver_rect m2 2.80 3.02 3.20 $top
+    leg_driver_rect m2 2.625 7.72 3.965 7.98
+    leg_driver_rect m2 2.625 12.92 4.265 13.18
+    leg_driver_rect m2 2.80 7.72 3.20 $top
 
     # pins
     set pins [list \
-        in m2 {2.80 0 3.20 0.40} \
+        in m2 {0.30 0 0.70 0.40} \
         out m2 [list 2.80 [expr {$top - 0.40}] 3.20 $top] \
         vref m1 [list 0 [expr {$top - 2.00}] $right $top] \
-        vss m1 [list 0 0 $right 2.00]]
+        vdd m1 [list 0 0 $right 1.50] \
+        vss m1 [list 0 4.70 $right 6.70]]
     set index 1
     foreach {name layer area} $pins {
         lassign $area x1 y1 x2 y2

@@ -59,6 +59,9 @@ def label_places(layout, top, bus, size):
     bodies = poly.not_interacting(diff)
     if not bodies.is_empty():
         places.append(("resistor array", bodies.bbox().center()))
+        # the drivers are the devices below the array, which leaves out the divider's switch
+        outline = top.bbox()
+        diff = diff & db.Region(db.Box(outline.left, outline.bottom, outline.right, bodies.bbox().bottom))
     if not diff.is_empty():
         box = diff.bbox()
         places.append(("leg drivers", db.Point(box.center().x, box.bottom - int(1.2 * size))))

@@ -35,7 +35,7 @@ rb2 b2_source b2 1k
 rb1 b1_source b1 1k
 rb0 b0_source b0 1k
 
-xcore t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref out vdd 0 dac_core
+xcore t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 0 vref out vdd 0 dac_core
 
 * 10 pf load, at least 10 pf at every corner: 10.2 pf at low capacitance, 11.4 nominal, 12.8 high
 xcload out 0 sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5

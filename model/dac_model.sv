@@ -3,13 +3,14 @@
 module dac_model (
     input  logic [14:0] t,
     input  logic [5:0]  b,
+    input  logic        pd,
     output real         out
 );
 
     localparam real VREF = 1.0;
     localparam real LSB = VREF / 1024.0;
     localparam real STEP_NS = 1.0;
-    localparam int COUNT = 32;
+    localparam int COUNT = 33;
 
     real v_zero, bow, bit_delay;
     real w_t [15];
@@ -19,14 +20,19 @@ module dac_model (
     // time constants at midscale, with their slope and curvature against the output's level
     real tau_rise, slope_rise, curve_rise;
     real tau_fall, slope_fall, curve_fall;
-    real midscale;
+    real midscale, lowest;
+
+    // power-down decay toward 0 v
+    real tau_pd;
 
     // each change of the lines reaches the output when it is made, the bits' bit_delay later
-    logic [14:0] segments_seen;
-    logic [5:0] bits_seen;
-    real segments_at, bits_at;
+    logic [14:0] segments_seen, segments_next;
+    logic [5:0] bits_seen, bits_next;
+    bit down_seen, down_next;
+    real segments_at, bits_at, down_at;
     real target;
     bit started = 1'b0;
+    bit pending = 1'b0;
 
     // ideal transfer, 1.4 v at code 0 and one lsb a code below it
     initial begin
@@ -43,8 +49,10 @@ module dac_model (
         tau_fall = 0.0;
         slope_fall = 0.0;
         curve_fall = 0.0;
+        tau_pd = 0.0;
         read_params();
         midscale = code_level(512);
+        lowest = code_level(1023);
         out = v_zero;
     end
 
@@ -99,6 +107,9 @@ module dac_model (
             end else if (name == "tau_fall_curve_ns_per_v2") begin
                 curve_fall = value;
                 slot = 31;
+            end else if (name == "tau_pd_ns") begin
+                tau_pd = value;
+                slot = 32;
             end else $fatal(1, "dac_model: unknown parameter %s in %s", name, path);
             if (given[slot]) $fatal(1, "dac_model: %s given twice in %s", name, path);
             given[slot] = 1'b1;
@@ -107,6 +118,7 @@ module dac_model (
         if (!$feof(fd)) $fatal(1, "dac_model: unreadable line after %0d parameters in %s", count, path);
         if (count != COUNT) $fatal(1, "dac_model: %0d parameters in %s, %0d expected", count, path, COUNT);
         if (bit_delay < 0.0) $fatal(1, "dac_model: bit_delay_ns of %g in %s, the bits cannot lead", bit_delay, path);
+        if (tau_pd < 0.0) $fatal(1, "dac_model: tau_pd_ns of %g in %s is negative", tau_pd, path);
         $fclose(fd);
     endtask
 
@@ -149,39 +161,84 @@ module dac_model (
         return goal + scale * $asinh($sinh(error / scale) * $exp(-dt_ns / tau));
     endfunction
 
+    // the time constants are fitted over the swing, so below it, on the way back from power-down,
+    // they keep their value at its lower end
     task advance(input real dt_ns);
         real offset;
         if (dt_ns <= 0.0) return;
-        offset = out - midscale;
+        if (down_seen) begin
+            out = tau_pd > 0.0 ? out * $exp(-dt_ns / tau_pd) : 0.0;
+            return;
+        end
+        offset = (out < lowest ? lowest : out) - midscale;
         if (target > out) out = approach(out, target, dt_ns, slew_rise, tau_rise + (slope_rise + curve_rise * offset) * offset);
         else out = approach(out, target, dt_ns, slew_fall, tau_fall + (slope_fall + curve_fall * offset) * offset);
     endtask
 
-    always @(t) segments_at = $realtime;
-    always @(b) bits_at = $realtime + bit_delay;
+    // the steps read these copies rather than the inputs, because an input that moves on a step's own
+    // instant can reach the step before its time is recorded, which would place the change a step early
+    always @(t) begin
+        segments_at = $realtime;
+        segments_next = t;
+        pending = 1'b1;
+    end
+    always @(b) begin
+        bits_at = $realtime + bit_delay;
+        bits_next = b;
+        pending = 1'b1;
+    end
+    always @(pd) begin
+        down_at = $realtime;
+        down_next = pd === 1'b1;
+        pending = 1'b1;
+    end
 
     // a step that a change reaches is split at that instant, and the lines are summed again only
     // when one has moved, which makes a long run eight times faster
     always #(STEP_NS) begin
-        real done;
+        real done, at;
+        int change;
         done = $realtime - STEP_NS;
         if (!started) begin
             segments_seen = t;
+            segments_next = t;
             bits_seen = b;
+            bits_next = b;
+            down_seen = pd === 1'b1;
+            down_next = down_seen;
             target = settled(t, b);
             started = 1'b1;
         end
-        if (segments_seen !== t && segments_at <= $realtime) begin
-            advance(segments_at - done);
-            if (segments_at > done) done = segments_at;
-            segments_seen = t;
-            target = settled(segments_seen, bits_seen);
-        end
-        if (bits_seen !== b && bits_at <= $realtime) begin
-            advance(bits_at - done);
-            if (bits_at > done) done = bits_at;
-            bits_seen = b;
-            target = settled(segments_seen, bits_seen);
+
+        // changes that reached the output within this step, earliest first
+        if (pending) begin
+            do begin
+                change = 0;
+                at = $realtime;
+                if (segments_seen !== segments_next && segments_at <= at) begin
+                    change = 1;
+                    at = segments_at;
+                end
+                if (bits_seen !== bits_next && (bits_at < at || change == 0 && bits_at <= at)) begin
+                    change = 2;
+                    at = bits_at;
+                end
+                if (down_seen != down_next && (down_at < at || change == 0 && down_at <= at)) begin
+                    change = 3;
+                    at = down_at;
+                end
+                if (change != 0) begin
+                    advance(at - done);
+                    if (at > done) done = at;
+                    case (change)
+                        1: segments_seen = segments_next;
+                        2: bits_seen = bits_next;
+                        default: down_seen = down_next;
+                    endcase
+                    target = settled(segments_seen, bits_seen);
+                end
+            end while (change != 0);
+            pending = segments_seen !== segments_next || bits_seen !== bits_next || down_seen != down_next;
         end
         advance($realtime - done);
     end

@@ -1,6 +1,7 @@
 ladder legs into s held at vcm, each line toggled alone from every line low and every line high
 
 * supplies
+vsupply vdd 0 {vdd}
 vreference vref_source 0 {vref}
 rreference vref_source vref 10
 
@@ -54,8 +55,9 @@ rb3 b3_source b3 1k
 rb4 b4_source b4 1k
 rb5 b5_source b5 1k
 
-* ladder
-xladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm 0 ladder
+* ladder, divider switch on
+von pd_n 0 {vdd}
+xladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm pd_n vdd 0 ladder
 
 * s follows the divider's own vcm, less the shift of vsum
 * i(vsum) is the current that the legs draw out of s

@@ -34,9 +34,9 @@ rb1 b1_source b1 1k
 rb0 b0_source b0 1k
 
 * the blocks themselves, not dac_core, so that a slip at dac_core's instances stays out of the model
-xladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm 0 ladder
-xota vcm s out out ibias vdd 0 ota
-xbias ibias vdd 0 bias
+xladder t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vref s out vcm pd_n vdd 0 ladder
+xota vcm s out out ibias pd_n vdd 0 ota
+xbias ibias 0 pd_n vdd 0 bias
 
 * dac_core's estimate of the output wire
 c_wire_out out 0 100f

@@ -16,7 +16,7 @@ SENSES = ("rise", "fall")
 TAU_TERMS = ("ns", "slope_ns_per_v", "curve_ns_per_v2")
 PARAMETERS = (["v_zero"] + [f"w_{line}" for line in LINES] + ["bow_v", "bit_delay_ns"]
               + [f"slew_{sense}_v_per_us" for sense in SENSES]
-              + [f"tau_{sense}_{term}" for sense in SENSES for term in TAU_TERMS])
+              + [f"tau_{sense}_{term}" for sense in SENSES for term in TAU_TERMS] + ["tau_pd_ns"])
 
 LADDER_COLUMNS = ("run", "base", "line", "vcm", "s", "out", "drawn", "feedback")
 LADDER_BASE = [0] * 22 + [1] * 22 + [0, 0]
@@ -24,6 +24,7 @@ LADDER_LINE = list(range(-1, 21)) * 2 + [100, 101]
 OTA_COLUMNS = ("point", "target", "out", "input")
 STEP_COLUMNS = ("time", "v(update)", "v(vdd)", "v(out)")
 TRACE_COLUMNS = ("update", "time_ns", "out")
+DECAY_COLUMNS = ("time", "v(pd)", "v(vdd)", "v(out)")
 CORE_COLUMNS = ("time", "v(update)", "v(vdd)", "v(out)") + tuple(f"v({line})" for line in LINES)
 
 # the register's reset code holds the lines until the first update at 1.5 us, as in the function bench
@@ -52,6 +53,11 @@ UNSLEWED = 1e-4
 # bits that lead the segments by up to this are taken as arriving with them
 BIT_LEAD_NS = 0.1
 FIT_ROUNDS = 6
+
+# out must be this high when pd rises, and within this share of 0 v at the end of the run
+DECAY_START_V = 0.2
+DECAY_END_SHARE = 0.01
+DECAY_POINTS = 50
 
 
 def finite(value, what):
@@ -251,10 +257,41 @@ def step_parameters(steps):
     return figures
 
 
+# power-down
+
+# the area under out from pd's rising edge over out's fall, the time constant of an exponential
+# fall to 0 v. The run's last value is taken to decay on with the same time constant, which adds
+# tau times that value to the area.
+def powerdown_tau(table):
+    time, out, pd = table["time"], table["v(out)"], table["v(pd)"]
+    vdd = float(np.median(table["v(vdd)"]))
+    if not vdd > 0:
+        raise BenchDataError(f"vdd is {vdd:.4g} V")
+    rises = rising_edges(time, pd, 0.5 * vdd)
+    falls = rising_edges(time, -pd, -0.5 * vdd)
+    if rises.size != 1 or falls.size != 0:
+        raise BenchDataError(f"pd rises {rises.size} times and falls {falls.size} times, "
+                             "once and never expected")
+    after = time > rises[0]
+    if np.count_nonzero(after) < DECAY_POINTS:
+        raise BenchDataError(f"{np.count_nonzero(after)} points after pd rises, {DECAY_POINTS} needed")
+    grid = np.concatenate((rises, time[after]))
+    wave = np.interp(grid, time, out)
+    if wave[0] < DECAY_START_V:
+        raise BenchDataError(f"out is at {wave[0]:.4g} V when pd rises, at least {DECAY_START_V} V needed")
+    if abs(wave[-1]) > DECAY_END_SHARE * wave[0]:
+        raise BenchDataError(f"out is still at {1e3 * wave[-1]:.4g} mV at the end of the run, "
+                             f"{wave[0]:.4g} V when pd rose")
+    tau = np.trapezoid(wave, grid) / (wave[0] - wave[-1])
+    if not tau > 0:
+        raise BenchDataError(f"out's fall gives a time constant of {tau:.4g} s")
+    return finite(1e9 * tau, "the power-down time constant")
+
+
 # parameter file of the real-number model
 
-def model_parameters(loop, step):
-    values = {"v_zero": loop["v_zero"], "bow_v": loop["bow_v"]}
+def model_parameters(loop, step, tau_pd_ns):
+    values = {"v_zero": loop["v_zero"], "bow_v": loop["bow_v"], "tau_pd_ns": tau_pd_ns}
     values.update({f"w_{line}": weight for line, weight in zip(LINES, loop["weights"])})
     values.update(step)
     return {name: float(values[name]) for name in PARAMETERS}

@@ -127,6 +127,8 @@ def block_parameters(bench):
     table = read_table(bench.spice("model/loop_steps.sp", "loop_steps.txt"), measure.STEP_COLUMNS)
     steps = measure.step_areas(table, measure.STEP_CODES, bench.lsb)
     step = measure.step_parameters(steps)
+    tau_pd = measure.powerdown_tau(read_table(
+        bench.spice("model/powerdown_decay.sp", "powerdown_decay.txt"), measure.DECAY_COLUMNS))
 
     figure("vcm_v", ladder["vcm"])
     figure("rf_ohm", ladder["rf"])
@@ -142,7 +144,7 @@ def block_parameters(bench):
     if np.any(np.abs(share - 1) > 0.1):
         line = measure.LINES[int(np.argmax(np.abs(share - 1)))]
         raise BenchDataError(f"weight of {line} is {share.max():.3f} or {share.min():.3f} of its ideal")
-    return measure.model_parameters(loop, step)
+    return measure.model_parameters(loop, step, tau_pd)
 
 
 def transistor_run(bench):

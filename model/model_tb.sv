@@ -10,6 +10,7 @@ module model_tb;
 
     logic        clk;
     logic        rst_n;
+    logic        pd;
     logic [9:0]  code;
     logic [14:0] t;
     logic [5:0]  b;
@@ -18,10 +19,10 @@ module model_tb;
     string codes_path, trace_path;
     int codes_fd, trace_fd, points, value;
     int codes [$];
-    real edge_ns;
+    real edge_ns, pd_rise_ns, pd_fall_ns;
 
-    decoder output_register (.clk(clk), .rst_n(rst_n), .code(code), .t(t), .b(b));
-    dac_model model (.t(t), .b(b), .out(out));
+    decoder output_register (.clk(clk), .rst_n(rst_n), .pd(pd), .code(code), .t(t), .b(b));
+    dac_model model (.t(t), .b(b), .pd(pd), .out(out));
 
     // clock and reset as in the function bench, rising edges at 0.5 us + k us
     initial begin
@@ -39,6 +40,19 @@ module model_tb;
         rst_n = 1'b0;
         #(RESET_RELEASE_NS);
         rst_n = 1'b1;
+    end
+
+    // power-down from +pd_rise_ns to +pd_fall_ns if both are given, else pd stays low
+    initial begin
+        pd = 1'b0;
+        if ($value$plusargs("pd_rise_ns=%f", pd_rise_ns) != $value$plusargs("pd_fall_ns=%f", pd_fall_ns))
+            $fatal(1, "model_tb: +pd_rise_ns and +pd_fall_ns go together");
+        if ($value$plusargs("pd_rise_ns=%f", pd_rise_ns)) begin
+            if (!(pd_rise_ns >= 0.0 && pd_fall_ns > pd_rise_ns))
+                $fatal(1, "model_tb: pd rises at %g ns and falls at %g ns", pd_rise_ns, pd_fall_ns);
+            #(pd_rise_ns) pd = 1'b1;
+            #(pd_fall_ns - pd_rise_ns) pd = 1'b0;
+        end
     end
 
     // code sequence, one decimal code a line

@@ -13,8 +13,8 @@ rthevenin thevenin s {rth}
 rfeedback s out {rf}
 
 * amplifier
-xota vcm s out out ibias vdd 0 ota
-xbias ibias vdd 0 bias
+xota vcm s out out ibias pd_n vdd 0 ota
+xbias ibias 0 pd_n vdd 0 bias
 
 .param target=0.9
 .options reltol=1e-7 vntol=1e-10

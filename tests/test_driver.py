@@ -19,6 +19,7 @@ VREF = 1.0
 FEED = 10.0
 LEG = 2 * 79.7e3
 LOADS = np.array([0.65, 0.70, 0.75])
+LEAKAGE = 2.5e-12
 
 
 def current(slope, curvature, drive):
@@ -28,7 +29,7 @@ def current(slope, curvature, drive):
     return (-slope + math.sqrt(slope**2 + 4 * curvature * drive)) / (2 * curvature)
 
 
-def bench_table(r_up, r_down, curve_up=0.0, curve_down=0.0):
+def bench_table(r_up, r_down, curve_up=0.0, curve_down=0.0, leakage=LEAKAGE):
     """The sweep an ideal driver would give: each side's drop is r*i + curve*i^2."""
     rows = []
     for load in LOADS:
@@ -37,7 +38,7 @@ def bench_table(r_up, r_down, curve_up=0.0, curve_down=0.0):
         out_up = vref_pin - (r_up * source + curve_up * source**2)
         sink = current(r_down + LEG, curve_down, load)
         out_down = r_down * sink + curve_down * sink**2
-        rows.append([load - 0.7, vref_pin, out_up, source, out_down, -sink])
+        rows.append([load - 0.7, vref_pin, out_up, source, out_down, -sink, -leakage])
     return {name: np.array(column) for name, column in zip(driver.COLUMNS, zip(*rows))}
 
 
@@ -56,6 +57,7 @@ class SlopeTest(unittest.TestCase):
         self.assertAlmostEqual(result["r_ratio"], 1.6, delta=1e-4)
         self.assertAlmostEqual(result["i_up_ua"], 0.3e6 / (FEED + 400 + LEG), delta=1e-4)
         self.assertAlmostEqual(result["i_down_ua"], 0.7e6 / (250 + LEG), delta=1e-4)
+        self.assertAlmostEqual(result["i_leak_na"], 0.0025, delta=1e-7)
 
     def test_sides_not_swapped(self):
         result = driver.analyse(bench_table(250.0, 400.0))
@@ -77,6 +79,10 @@ class SlopeTest(unittest.TestCase):
         table["i(vsense_up)"] = -table["i(vsense_up)"]
         with self.assertRaises(driver.BenchDataError):
             driver.analyse(table)
+
+    def test_leakage_into_vref_fails(self):
+        with self.assertRaises(driver.BenchDataError):
+            driver.analyse(bench_table(400.0, 250.0, leakage=-LEAKAGE))
 
     def test_flat_output_fails(self):
         table = bench_table(400.0, 250.0)
@@ -108,6 +114,7 @@ class FileTest(unittest.TestCase):
         self.assertAlmostEqual(float(figures["r_up_ohm"]), 420.0, delta=0.05)
         self.assertAlmostEqual(float(figures["r_down_ohm"]), 380.0, delta=0.05)
         self.assertAlmostEqual(float(figures["r_ratio"]), 420 / 380, delta=1e-4)
+        self.assertAlmostEqual(float(figures["i_leak_na"]), 0.0025, delta=1e-7)
 
     def test_missing_file_fails(self):
         run = self.run_script(self.path)
@@ -132,8 +139,10 @@ class FileTest(unittest.TestCase):
 
 
 class TableTest(unittest.TestCase):
-    GOOD = ("driver tt: i_up_ua=1.8785, i_down_ua=4.3834, r_up_ohm=397.17, r_down_ohm=397.29, r_ratio=0.9997\n"
-            "driver sf_cold: i_up_ua=1.8965, i_down_ua=4.4418, r_up_ohm=911.13, r_down_ohm=326.07, r_ratio=2.7943\n")
+    GOOD = ("driver tt: i_up_ua=1.8785, i_down_ua=4.3834, r_up_ohm=397.17, r_down_ohm=397.29, r_ratio=0.9997, "
+            "i_leak_na=0.0021\n"
+            "driver sf_cold: i_up_ua=1.8965, i_down_ua=4.4418, r_up_ohm=911.13, r_down_ohm=326.07, r_ratio=2.7943, "
+            "i_leak_na=0.0013\n")
 
     def table(self, text):
         return subprocess.run(corner_table_command("driver", "DRIVER"), input=text, capture_output=True, text=True)
@@ -142,8 +151,8 @@ class TableTest(unittest.TestCase):
         run = self.table(self.GOOD)
         self.assertEqual(run.returncode, 0, run.stderr)
         rows = run.stdout.splitlines()[2:]
-        self.assertEqual(rows, ["| tt | 397.17 | 397.29 | 0.9997 | 1.8785 | 4.3834 |",
-                                "| sf_cold | 911.13 | 326.07 | 2.7943 | 1.8965 | 4.4418 |"])
+        self.assertEqual(rows, ["| tt | 397.17 | 397.29 | 0.9997 | 1.8785 | 4.3834 | 0.0021 |",
+                                "| sf_cold | 911.13 | 326.07 | 2.7943 | 1.8965 | 4.4418 | 0.0013 |"])
 
     def test_figure_missing_fails(self):
         run = self.table(self.GOOD.replace("r_up_ohm=911.13", "r_up_ohm=none"))

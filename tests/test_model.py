@@ -345,11 +345,53 @@ class Amplifier(unittest.TestCase):
             measure.ota_loop(self.ota_table(0.5e-3, -3000.0))
 
 
+def decay_table(tau, start=1.4, lag=0.0, floor=0.0, stop=3e-6):
+    # pd crosses half vdd at 100.5 ns, and out falls from there, lag later, toward floor with tau
+    time = np.union1d(np.arange(0, stop, 1e-9), [100.5e-9 + lag])
+    pd = np.interp(time, [0, 100e-9, 101e-9, stop], [0, 0, 1.8, 1.8])
+    fall = np.clip(time - 100.5e-9 - lag, 0, None)
+    out = floor + (start - floor) * np.exp(-fall / tau)
+    return {"time": time, "v(pd)": pd, "v(vdd)": np.full(time.size, 1.8), "v(out)": out}
+
+
+class PowerDownDecay(unittest.TestCase):
+    def test_exponentials_give_their_taus(self):
+        for tau in (150e-9, 326e-9):
+            with self.subTest(tau=tau):
+                self.assertAlmostEqual(measure.powerdown_tau(decay_table(tau)), 1e9 * tau, delta=0.05)
+
+    def test_tail_beyond_the_run(self):
+        # five time constants leave 0.7 % of the fall, which the tail adds back
+        self.assertAlmostEqual(measure.powerdown_tau(decay_table(300e-9, stop=100.5e-9 + 1.5e-6)), 300.0,
+                               delta=0.1)
+
+    def test_late_fall_counts_its_delay(self):
+        self.assertAlmostEqual(measure.powerdown_tau(decay_table(200e-9, lag=40e-9)), 240.0, delta=0.1)
+
+    def test_no_fall_to_zero_fails(self):
+        for table in (decay_table(200e-9, floor=0.05), decay_table(1.5e-6), decay_table(200e-9, start=0.1)):
+            with self.assertRaises(BenchDataError):
+                measure.powerdown_tau(table)
+
+    def test_pd_edges_wrong_fail(self):
+        table = decay_table(200e-9)
+        for pd in (np.zeros(table["time"].size), np.where(table["time"] > 2e-6, 0.0, table["v(pd)"]),
+                   1.8 - table["v(pd)"]):
+            with self.subTest(), self.assertRaises(BenchDataError):
+                measure.powerdown_tau(dict(table, **{"v(pd)": pd}))
+
+    def test_garbled_or_missing_table_fails(self):
+        with self.assertRaises(BenchDataError):
+            read_table(CASES / "model_decay_garbled.txt", measure.DECAY_COLUMNS)
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(BenchDataError):
+            read_table(Path(folder) / "powerdown_decay.txt", measure.DECAY_COLUMNS)
+
+
 class ParameterFile(unittest.TestCase):
     def test_round_trip(self):
         values = measure.read_parameters(CASES / "model_params.txt")
         self.assertEqual(list(values), measure.PARAMETERS)
-        self.assertEqual(len(values), 32)
+        self.assertEqual(len(values), 33)
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "params.txt"
             measure.write_parameters(path, values)

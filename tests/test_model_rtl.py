@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 import tempfile
@@ -138,6 +139,57 @@ class ModelOnClockedCodes(unittest.TestCase):
                 age = table["time_ns"][chosen] - 0.5 - arrival
                 np.testing.assert_allclose(table["out"][chosen], end + (begin - end) * np.exp(-age / 20.0), atol=1e-9)
 
+    def power_down(self, values, rise_ns, fall_ns):
+        trace = self.work / "pd_trace.txt"
+        trace.unlink(missing_ok=True)
+        result = subprocess.run(["vvp", "-n", str(self.binary), f"+codes={self.codes}", f"+trace={trace}",
+                                 "+points=100", f"+dac_params={self.parameters(values)}",
+                                 f"+pd_rise_ns={rise_ns}", f"+pd_fall_ns={fall_ns}"], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stdout)
+        return read_table(trace, measure.TRACE_COLUMNS, scale="time_ns")
+
+    def test_power_down_and_back(self):
+        # code 0 settles with 20 ns and no slew, pd from 2100 to 3300 ns brings out down with 150 ns, and
+        # the lines of code 1023, taken at 2500.5 ns, bring it back. Below code 1023's level the rising
+        # time constant keeps its value there, 20 ns + 8 ns/v times that level less midscale's.
+        values = measure.read_parameters(CASES / "model_params.txt")
+        values.update({"tau_pd_ns": 150.0, "bit_delay_ns": 0.0, "slew_rise_v_per_us": 0.0, "tau_rise_ns": 20.0,
+                       "tau_rise_slope_ns_per_v": 8.0, "tau_rise_curve_ns_per_v2": 0.0})
+        table = self.power_down(values, 2100, 3300)
+        time, out = table["time_ns"], table["out"]
+        start, end = expected(values, 0), expected(values, 1023)
+
+        # each sample holds the output of the last whole nanosecond
+        self.assertAlmostEqual(out[time == 2090.5][0], start, delta=1e-9)
+        for k in (1, 2, 3, 7):
+            with self.subTest(time_constants=k):
+                self.assertAlmostEqual(out[time == 2100.5 + 150 * k][0], start * math.exp(-k), delta=1e-9)
+
+        tau = 20.0 + 8.0 * (end - expected(values, 512))
+        back = (time > 3300) & (time < 3500)
+        np.testing.assert_allclose(out[back], end + (start * math.exp(-8) - end) * np.exp(-(time[back] - 3300.5) / tau),
+                                   atol=1e-9)
+        self.assertAlmostEqual(out[table["update"] == 4][-1], expected(values, 512), delta=1e-6)
+
+    def test_power_down_in_reset_code(self):
+        # pd over the first update, so out leaves code 512's level and returns to code 0 from 0 V
+        values = measure.read_parameters(CASES / "model_params.txt")
+        values["tau_pd_ns"] = 40.0
+        table = self.power_down(values, 1000, 1700)
+        out = table["out"][table["update"] == 0]
+        self.assertLess(abs(out[(table["time_ns"][table["update"] == 0] == 1690.5)][0]), 1e-6)
+        self.assertAlmostEqual(out[-1], expected(values, 0), delta=1e-6)
+
+    def test_power_down_arguments_checked(self):
+        values = self.parameters(measure.read_parameters(CASES / "model_params.txt"))
+        for arguments in (["+pd_rise_ns=2100"], ["+pd_fall_ns=2100"], ["+pd_rise_ns=2100", "+pd_fall_ns=2000"]):
+            with self.subTest(arguments=arguments):
+                result = subprocess.run(["vvp", "-n", str(self.binary), f"+codes={self.codes}",
+                                         f"+trace={self.work / 'unused.txt'}", f"+dac_params={values}"] + arguments,
+                                        capture_output=True, text=True)
+                self.assertNotEqual(result.returncode, 0)
+                self.assertIn("FATAL", result.stdout + result.stderr)
+
     def test_garbled_or_short_parameters_fail(self):
         for name in ("model_params_garbled.txt", "model_params_short.txt"):
             with self.subTest(name=name):
@@ -152,6 +204,8 @@ class ModelOnClockedCodes(unittest.TestCase):
                         text.replace("tau_fall_curve_ns_per_v2", "tau_fall_ns"),
                         text.replace("tau_fall_slope_ns_per_v", "tau_fall_slope_ns_per_v_"),
                         text.replace("bit_delay_ns 1.5", "bit_delay_ns -0.5"),
+                        text.replace("tau_pd_ns 260", "tau_pd_ns -260"),
+                        text.replace("tau_pd_ns 260\n", ""),
                         text.replace("bow_v 0.0001\n", "") + "w_t0 0.0625\n"):
             with self.subTest(changed=changed[-40:]):
                 path.write_text(changed)

@@ -8,7 +8,7 @@ module lines_tb;
     logic [14:0] t;
     logic [5:0]  b;
 
-    decoder output_register (.clk(clk), .rst_n(rst_n), .code(code), .t(t), .b(b));
+    decoder output_register (.clk(clk), .rst_n(rst_n), .pd(1'b0), .code(code), .t(t), .b(b));
 
     // every code through the register, one line of t14 to t0 and b5 to b0 a code
     initial begin

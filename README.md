@@ -16,8 +16,9 @@ a full-scale 100 kHz sine.
 
 ```
 code[9:0] ─► decoder ─► register ─21─► leg drivers ─► ladder ─► s ─┬─► ota(−) ─┬─► out ─► 10 pF
-clk, rst_n    (4 to 15)  (sky130_fd_sc_hd)  (vref)     (res_high_po) │   ota(+) ◄── vcm (0.7 vref divider)
-                                                                  └── Rf ∥ Cf ──┘     bias ─► ota
+clk, rst_n,   (4 to 15)  (sky130_fd_sc_hd)  (vref)     (res_high_po) │   ota(+) ◄── vcm (0.7 vref divider)
+pd                       (pd: every line low)                        └── Rf ∥ Cf ──┘     bias ─► ota
+                                                         pd ─► bias ─► pd_n ─► ota, divider switch
              └──────── drawn core (layout/ladder.tcl): drivers, array, Rf, divider ────────┘
 ```
 
@@ -35,6 +36,7 @@ their schematic and gate netlists.
 | vref | input | 1.0 V reference, supplies the leg drivers, the ladder and the divider |
 | clk | input | update clock, 1 MHz, code is registered on the rising edge |
 | rst_n | input | asynchronous reset, active low, sets code 512 (0.9 V) |
+| pd | input | asynchronous power-down, active high, VDD level, over rst_n; out rests at 0 V |
 | code[9:0] | input | input code, VDD levels, changed on the falling edge of clk |
 | out | output | 1.4 V − code · VREF/1024, into 10 pF |
 
@@ -43,12 +45,12 @@ their schematic and gate netlists.
 | file | subcircuit | content |
 |---|---|---|
 | circuits/leg_driver.spice | leg_driver | pre-driver and output inverter on vref, low-threshold output pfet, about 400 Ω each side at tt, drawn by layout/leg_driver.tcl |
-| circuits/vcm_divider.spice | vcm_divider | 7 units over 3 units, 3.6 pF MIM decoupling |
+| circuits/vcm_divider.spice | vcm_divider | 7 units over 3 units, 3.6 pF MIM decoupling, a 120 µm nfet in the lower arm that cuts the divider in power-down |
 | circuits/ladder.spice | ladder | 22 drivers, 15 segment legs, 6-bit R-2R with its 2R termination, Rf of 8 units, divider, 2 dummies, drawn by layout/ladder.tcl |
-| circuits/ota.spice | ota | lvt pair 128/3.2 µm near weak inversion with 3.7 kΩ of degeneration a side and a 36 µA tail, pfet mirror, pfet common source, class-A sink, 1.5 pF Miller capacitor with a 4.5 kΩ nulling resistor, 5.5 pF feedback capacitor Cf from the summing node to its own port fb |
-| circuits/bias.spice | bias | res_high_po from vdd into a diode nfet, mirrored to about 12 µA |
-| circuits/dac.spice | dac, dac_core | dac is the decoder netlist beside dac_core, which holds the ladder, ota and bias with the register's 21 lines as ports |
-| rtl/decoder.sv | decoder | thermometer decoder of code[9:6] and the 21-flop output register |
+| circuits/ota.spice | ota | lvt pair 128/3.2 µm near weak inversion with 3.7 kΩ of degeneration a side and a 36 µA tail, pfet mirror, pfet common source, class-A sink, 1.5 pF Miller capacitor with a 4.5 kΩ nulling resistor, 5.5 pF feedback capacitor Cf from the summing node to its own port fb, a clamp that holds the output stage off in power-down |
+| circuits/bias.spice | bias | res_high_po from vdd into a diode nfet, mirrored to about 12 µA, with the power-down inverter (pd to pd_n), a switch in the resistor string and clamps on every mirror |
+| circuits/dac.spice | dac, dac_core | dac is the decoder netlist beside dac_core, which holds the ladder, ota and bias with the register's 21 lines and pd as ports |
+| rtl/decoder.sv | decoder | thermometer decoder of code[9:6], the 21-flop output register, and pd gating of every line |
 | model/dac_model.sv | dac_model | real-number model of the register lines to out, with its parameters from block simulations |
 
 The Makefile synthesises rtl/decoder.sv with Yosys onto sky130_fd_sc_hd, and
