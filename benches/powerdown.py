@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from wavetable import BenchDataError, load_bench_table
+from wavetable import BenchDataError, last_exit, load_bench_table
 
 BITS = 10
 TOLERANCE_LSB = 0.5
@@ -78,19 +78,7 @@ def analyse(table):
     tolerance = TOLERANCE_LSB * vref / 2**BITS
 
     # last exit from the tolerance band after pd falls
-    error = np.abs(out - final)
-    outside = np.nonzero((error > tolerance) & (time >= wake))[0]
-    settled = True
-    if outside.size == 0:
-        moment = wake
-    else:
-        last = outside[-1]
-        if last == time.size - 1 or time[last] >= end - FINAL_WINDOW:
-            settled = False
-            moment = end
-        else:
-            fraction = (error[last] - tolerance) / (error[last] - error[last + 1])
-            moment = time[last] + fraction * (time[last + 1] - time[last])
+    moment, settled = last_exit(time, out, final, tolerance, wake, end, FINAL_WINDOW)
     return {
         "current_ua": float(vdd_ua + vref_ua),
         "vdd_ua": float(vdd_ua),

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from wavetable import BenchDataError, load_bench_table
+from wavetable import BenchDataError, last_exit, load_bench_table
 
 BITS = 10
 TOLERANCE_LSB = 0.5
@@ -44,19 +44,7 @@ def analyse(table):
     tolerance = TOLERANCE_LSB * vref / 2**BITS
 
     # last exit from the tolerance band after the ramp
-    error = np.abs(out - final)
-    outside = np.nonzero((error > tolerance) & (time >= start))[0]
-    settled = True
-    if outside.size == 0:
-        moment = start
-    else:
-        last = outside[-1]
-        if last == time.size - 1 or time[last] >= stop - FINAL_WINDOW:
-            settled = False
-            moment = stop
-        else:
-            fraction = (error[last] - tolerance) / (error[last] - error[last + 1])
-            moment = time[last] + fraction * (time[last + 1] - time[last])
+    moment, settled = last_exit(time, out, final, tolerance, start, stop, FINAL_WINDOW)
     return {
         "settle_us": 1e6 * (moment - start),
         "settled": settled,

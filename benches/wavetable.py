@@ -1,6 +1,13 @@
 import os
+import re
+import subprocess
 
 import numpy as np
+
+# as in signoff's own deck runs, and the kit's devices with nf > 1 need hsa
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             "set ngbehavior=hsa"]
+LOG_FAILURE = re.compile(r"error|abort|timestep too small|singular matrix|no such vector", re.IGNORECASE)
 
 
 class BenchDataError(Exception):
@@ -41,3 +48,41 @@ def load_bench_table(argv, data_file, columns, usage, scale="time"):
     else:
         raise BenchDataError("no data file and no SIGNOFF_DIR")
     return read_table(path, columns, scale)
+
+
+def last_exit(time, value, final, tolerance, start, stop, final_window):
+    """The instant value last leaves final +- tolerance after start, and whether it settled.
+
+    A last exit inside the final window, or at the last point, leaves it unsettled at stop.
+    """
+    error = np.abs(value - final)
+    outside = np.nonzero((error > tolerance) & (time >= start))[0]
+    if outside.size == 0:
+        return start, True
+    last = outside[-1]
+    if last == time.size - 1 or time[last] >= stop - final_window:
+        return stop, False
+    fraction = (error[last] - tolerance) / (error[last] - error[last + 1])
+    return time[last] + fraction * (time[last + 1] - time[last]), True
+
+
+def run_ngspice(deck, output):
+    """Runs ngspice on deck in its folder and returns the path of the output it must write.
+
+    Raises BenchDataError when ngspice fails, its log reports an error, or output is missing.
+    """
+    folder = deck.parent
+    result = folder / output
+    result.unlink(missing_ok=True)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT).returncode
+    failures = [line.strip() for line in log.read_text(errors="replace").splitlines()
+                if LOG_FAILURE.search(line)]
+    if code != 0 or failures:
+        raise BenchDataError(f"ngspice {deck.name} exited with {code}: "
+                             f"{'; '.join(failures[:3]) or 'see ' + log.name}")
+    if not result.is_file():
+        raise BenchDataError(f"ngspice {deck.name} wrote no {output}")
+    return result

@@ -12,12 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
-from wavetable import BenchDataError, read_table  # noqa: E402
+from wavetable import SPICEINIT, BenchDataError, read_table, run_ngspice  # noqa: E402
 
-# as in signoff's own deck runs, and the kit's devices with nf > 1 need hsa
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-             "set ngbehavior=hsa"]
-LOG_FAILURE = re.compile(r"error|abort|timestep too small|singular matrix|no such vector", re.IGNORECASE)
 MODEL_SOURCES = [ROOT / "model" / "model_tb.sv", ROOT / "rtl" / "decoder.sv", ROOT / "model" / "dac_model.sv"]
 
 SINE_CYCLES = 409
@@ -64,22 +60,9 @@ class Bench:
             lines.append(".param " + " ".join(f"{name}={value:.10g}" for name, value in parameters.items()))
         run = self.path(source.name)
         run.write_text("\n".join(lines) + "\n" + body)
-        result = self.path(output)
-        result.unlink(missing_ok=True)
 
         self.note(f"ngspice {run.name}")
-        log = run.with_suffix(".log")
-        with open(log, "w") as handle:
-            code = subprocess.run(["ngspice", "-b", run.name], cwd=self.folder, stdout=handle,
-                                  stderr=subprocess.STDOUT).returncode
-        failures = [line.strip() for line in log.read_text(errors="replace").splitlines()
-                    if LOG_FAILURE.search(line)]
-        if code != 0 or failures:
-            raise BenchDataError(f"ngspice {run.name} exited with {code}: "
-                                 f"{'; '.join(failures[:3]) or 'see ' + log.name}")
-        if not result.is_file():
-            raise BenchDataError(f"ngspice {run.name} wrote no {output}")
-        return result
+        return run_ngspice(run, output)
 
     def compile_model(self):
         binary = self.path("model_tb.vvp")
