@@ -14,6 +14,8 @@ first-order step of about Rf·Cf (80 ns at tt), so the OTA's input pair stays
 within its linear range on the steps of a full-scale 100 kHz sine. A
 register of sky130_fd_sc_hd flip-flops retimes the 21 decoded lines, so every
 leg switches on the same clock edge.
+A power-down input stops the bias, the OTA and the divider, grounds every leg
+and holds the output at 0 V, at about a nanoampere.
 
 Pins
 ----
@@ -100,7 +102,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below is from the CI run of 26 December 2026 on a clean clone of
-commit fba6591 (``.ci/run`` pinned to two cores, which runs ``signoff run`` on
+commit 1955734 (``.ci/run`` pinned to two cores, which runs ``signoff run`` on
 both configurations). In that run the ladder, with its drivers, Rf and divider, is
 simulated from its layout extraction with wire resistance, and the OTA, the bias
 and the decoder from their schematic and gate netlists. This is marked
@@ -156,65 +158,65 @@ driven by the register's 21 lines over the function bench's 64 codes.
      - from
    * - DNL, every code transition, under mismatch, min / max (LSB)
      - ±0.8
-     - −0.501 / +0.221
-     - −0.504 / +0.216
-     - −0.502 / +0.213
-     - −0.501 / +0.227
-     - −0.494 / +0.231
+     - −0.428 / +0.133
+     - −0.431 / +0.129
+     - −0.431 / +0.128
+     - −0.426 / +0.133
+     - −0.422 / +0.143
      - extracted
    * - end-point INL, under mismatch, min / max (LSB)
      - ±1.5
-     - −0.320 / +0.546
-     - −0.328 / +0.539
-     - −0.329 / +0.529
-     - −0.313 / +0.563
-     - −0.330 / +0.538
+     - −0.356 / +0.675
+     - −0.363 / +0.665
+     - −0.367 / +0.661
+     - −0.345 / +0.694
+     - −0.350 / +0.664
      - extracted
    * - end-point INL, stretch, min / max (LSB)
      - ±0.75
-     - −0.320 / +0.546
-     - −0.328 / +0.539
-     - −0.329 / +0.529
-     - −0.313 / +0.563
-     - −0.330 / +0.538
+     - −0.356 / +0.675
+     - −0.363 / +0.665
+     - −0.367 / +0.661
+     - −0.345 / +0.694
+     - −0.350 / +0.664
      - extracted
    * - midscale offset from 0.9 V, before trim, under mismatch, min / max (mV)
      - ±8
-     - −5.04 / +5.72
-     - −4.85 / +5.38
-     - −4.57 / +5.17
-     - −5.43 / +6.19
-     - −4.67 / +5.68
+     - −6.19 / +5.21
+     - −6.08 / +4.82
+     - −5.39 / +4.36
+     - −6.74 / +5.90
+     - −5.90 / +5.14
      - extracted
    * - largest DNL magnitude, nominal devices, ladder configuration (LSB)
      - ≤ 0.8
-     - 0.165
-     - 0.168
-     - 0.165
-     - 0.165
-     - 0.159
+     - 0.167
+     - 0.169
+     - 0.169
+     - 0.172
+     - 0.161
      - extracted
    * - full-scale settling to 0.5 LSB, slower of rise and fall (ns)
      - ≤ 800
-     - 508
-     - 640
+     - 507
+     - 639
      - 671
      - 379
-     - 504
+     - 503
      - extracted
    * - settling, rising / falling output (ns)
      -
-     - 508 / 498
-     - 640 / 621
+     - 507 / 498
+     - 639 / 621
      - 671 / 651
      - 379 / 374
-     - 504 / 486
+     - 503 / 486
      - extracted
    * - phase margin, worst of codes 0, 512, 1023 (°)
      - ≥ 55
-     - 71.6
-     - 72.3
-     - 71.4
+     - 71.5
+     - 72.2
+     - 71.3
      - 70.4
      - 68.7
      - extracted
@@ -252,55 +254,55 @@ driven by the register's 21 lines over the function bench's 64 codes.
      - extracted
    * - power, VDD and VREF, 1 MHz clock (mW)
      - ≤ 0.8 at tt
-     - 0.551
+     - 0.550
      - (0.383)
      - (0.383)
-     - (0.793)
+     - (0.792)
      - (0.443)
      - extracted
    * - model's settled output against the transistors, 64 codes (LSB)
      - ≤ 1
      - 0.100
      - 0.060
-     - 0.090
+     - 0.087
      - 0.116
      - 0.100
      - model and extracted
    * - SFDR, 100 kHz full-scale sine at 1 MS/s, stretch (dBc)
      - ≥ 66
-     - 71.6
-     - 69.1
-     - 73.1
-     - 70.8
-     - 69.3
+     - 73.3
+     - 71.5
+     - 74.5
+     - 72.6
+     - 71.5
      - model
    * - SFDR of the transistor sine bench, no row (dBc)
      -
-     - 70.4
-     - 69.8
+     - 72.0
+     - 73.0
      - 74.7
-     - 71.7
-     - 67.8
+     - 73.5
+     - 69.9
      - extracted, make sine
    * - decoder testbench failures
      - 0
-     - 0 (2051 checks)
+     - 0 (2627 checks a view)
      -
      -
      -
      -
-     - RTL, Icarus
-   * - decoder outputs unknown after reset
+     - RTL and gates, Icarus
+   * - decoder outputs unknown after reset, pd low and pd high
      - 0
      - 0
      -
      -
      -
      -
-     - RTL, Icarus
+     - RTL and gates, Icarus
    * - decoder setup slack, slow and fast Liberty, 5 % derate (ns)
      - ≥ 0
-     - 7.38 (slow)
+     - 7.14 (slow)
      -
      -
      -
@@ -308,7 +310,7 @@ driven by the register's 21 lines over the function bench's 64 codes.
      - routed decoder
    * - decoder hold slack, slow and fast Liberty, 5 % derate (ns)
      - ≥ 0
-     - 0.69 (fast)
+     - 0.75 (fast)
      -
      -
      -
@@ -322,15 +324,31 @@ driven by the register's 21 lines over the function bench's 64 codes.
      -
      -
      - routed decoder
-
+   * - power-down current, VDD and VREF, clock held (nA)
+     - ≤ 1000 at tt
+     - 1.3
+     - (0.9)
+     - (2.1)
+     - (2.0)
+     - (1.0)
+     - extracted
+   * - wake time, pd falling to 0.5 LSB of code 0's output (µs)
+     - ≤ 5
+     - 1.003
+     - 1.304
+     - 1.299
+     - 0.749
+     - 1.092
+     - extracted
 
 The largest deviation from the end-point line in the function bench was
-0.227 LSB at tt and 0.244 LSB over all five corners. The transistor sine
+0.230 LSB at tt and 0.250 LSB over all five corners. The transistor sine
 bench has no row and runs outside CI; its figures are from ``make sine``, run
-of 26 December 2026 on a clean clone of commit fba6591 (see "Spectrum of a
-full-scale sine"). Power is a row at tt only,
+of 26 December 2026 on a clean clone of commit 1955734 (see "Spectrum of a
+full-scale sine"). The power-down rows are the project's own, beyond the
+specification. Power is a row at tt only,
 and the figures in parentheses are printed by the same function bench at the
-other corners. The decoder rows run once, because logic simulation has no
+other corners, as the power-down current is by the powerdown bench. The decoder rows run once, because logic simulation has no
 analog corner and the flow times its own slow and fast corners.
 
 Curves
@@ -338,22 +356,22 @@ Curves
 
 The curves below are from ``signoff sim`` runs of 26 December 2026 at tt with
 nominal devices, the runs of ``make datasheet-plots`` on a clean clone of
-commit fba6591. Like the CI run, they simulate the extracted ladder with the
+commit 1955734. Like the CI run, they simulate the extracted ladder with the
 schematic OTA and bias.
 
 .. figure:: linearity_tt.png
 
    DNL and end-point INL against code, extracted, tt, nominal devices
    (``signoff sim signoff/dac.toml linearity --corner tt --samples 0``). DNL is
-   −0.165 to +0.068 LSB, INL −0.092 to +0.231 LSB, the midscale offset
-   −0.21 mV and the gain error −0.33 %. The deepest DNL steps fall at the
+   −0.167 to +0.068 LSB, INL −0.093 to +0.233 LSB, the midscale offset
+   −0.01 mV and the gain error −0.33 %. The deepest DNL steps fall at the
    segment boundaries, every 64 codes.
 
 .. figure:: step_tt.png
 
    Full-scale step into the MIM load, code 0 to 1023 at 200 ns and back at
    2.2 µs, extracted, tt (``signoff sim signoff/dac.toml step --corner tt``).
-   The output settles to 0.5 LSB in 498 ns falling and 508 ns rising, and
+   The output settles to 0.5 LSB in 498 ns falling and 507 ns rising, and
    its fastest rate is 5.8 V/µs falling and 5.6 V/µs rising. With Cf across
    Rf the step is close to first order, with a time constant of about 81 ns.
 
@@ -361,8 +379,8 @@ schematic OTA and bias.
 
    Loop gain at the OTA output in the closed DAC loop at code 1023, extracted,
    tt (``signoff sim signoff/dac.toml loop --corner tt --at code=1023``). The
-   loop gain is 64.0 dB at 10 Hz and crosses 0 dB at 9.37 MHz with a phase
-   margin of 71.6°. The loaded open-loop gain is 70.0 dB.
+   loop gain is 64.0 dB at 10 Hz and crosses 0 dB at 9.36 MHz with a phase
+   margin of 71.5°. The loaded open-loop gain is 70.0 dB.
 
 .. figure:: spectrum_tt.png
 
@@ -370,19 +388,20 @@ schematic OTA and bias.
    cycles in 4096 updates at 1 MS/s (99.85 kHz), sampled 16 times an update,
    model, tt, parameters from the block simulations of the same run
    (``signoff sim signoff/dac.toml model --corner tt``). The largest spur is
-   the second harmonic at −71.6 dBc, the third is at −82.1 dBc, so the SFDR
-   is 71.6 dBc against the stretch row's 66 dBc. The model's time constant
-   at tt is 81.7 ns rising and 80.6 ns falling at midscale and changes by
+   the second harmonic at −73.3 dBc, the third is at −82.1 dBc, so the SFDR
+   is 73.3 dBc against the stretch row's 66 dBc. The model's time constant
+   at tt is 81.3 ns rising and 80.7 ns falling at midscale and changes by
    about 0.5 ns a volt across the swing, and the bits
    reach the output 1.7 ns after the segment lines (the run's parameter
    file).
 
 .. figure:: ladder_layout.png
 
-   The drawn core, from ``make layout-png`` on commit bd00bce. It is one row of 70 res_high_po
-   units (W = 0.69 µm, L = 168 µm) at a 2 µm pitch with a dummy at each end,
-   the 22 leg drivers below it, the s bus, and the two MIM capacitors of vcm,
-   185.9 by 254.6 µm in all.
+   The drawn core, from ``make layout-png`` on the layout of commit 1955734.
+   It is one row of 70 res_high_po units (W = 0.69 µm, L = 168 µm) at a 2 µm
+   pitch with a dummy at each end, the 22 leg drivers below it, the s bus,
+   the two MIM capacitors of vcm, and the divider's power-down switch above
+   the row's left end, 185.9 by 254.6 µm in all.
 
 Spectrum of a full-scale sine
 -----------------------------
@@ -391,7 +410,7 @@ The transistor sine bench drives dac_core (the extracted ladder with the
 schematic OTA and bias) by the register's 21 lines with a full-scale sine of
 51 cycles in 512 updates at 1 MS/s (99.6 kHz), and the model with the same
 lines, and counts spurs up to 500 kHz. The figures are from ``make sine``,
-run of 26 December 2026 on a clean clone of commit fba6591, nominal devices.
+run of 26 December 2026 on a clean clone of commit 1955734, nominal devices.
 The record's ideal codes alone put the third harmonic at −87.8 dBc and the
 largest spur at −74.3 dBc, at 232 kHz. The summing node's swing is its
 largest distance from vcm over the record.
@@ -406,34 +425,34 @@ largest distance from vcm over the record.
      - h4 / h5, transistors (dBc)
      - summing node's swing (mV)
    * - tt
-     - 70.4 / 71.4
-     - −70.4 / −71.4
-     - −87.3 / −90.7
-     - −89.1 / −102.3
-     - 50.9
+     - 72.0 / 73.1
+     - −72.0 / −73.1
+     - −87.4 / −90.8
+     - −91.2 / −102.9
+     - 51.0
    * - ss_cold
-     - 69.8 / 69.0
-     - −69.8 / −69.0
-     - −80.2 / −83.9
-     - −84.8 / −91.4
-     - 52.1
+     - 73.0 / 71.3
+     - −73.0 / −71.3
+     - −80.4 / −83.9
+     - −87.5 / −91.7
+     - 52.2
    * - ss_hot
-     - 74.7 / 72.9
-     - −75.6 / −72.9
+     - 74.7 / 74.2
+     - −77.2 / −74.2
      - −78.7 / −82.3
-     - −87.3 / −87.4
-     - 55.3
+     - −88.2 / −87.5
+     - 55.4
    * - ff_cold
-     - 71.7 / 70.7
-     - −71.7 / −70.7
-     - −91.0 / −98.3
-     - −88.7 / −111.6
+     - 73.5 / 72.4
+     - −73.5 / −72.4
+     - −91.0 / −98.5
+     - −91.5 / −111.2
      - 49.3
    * - sf_cold
-     - 67.8 / 69.1
-     - −67.8 / −69.1
-     - −82.8 / −86.1
-     - −85.1 / −102.4
+     - 69.9 / 71.3
+     - −69.9 / −71.3
+     - −82.9 / −86.4
+     - −87.8 / −103.5
      - 54.1
 
 The second harmonic sets the transistors' SFDR at four corners. At ss_hot the
@@ -445,8 +464,98 @@ SFDR at the slow corners at 55.8 to 59.4 dBc, set by the third harmonic from
 slewing of the OTA's first stage. That harmonic is now at −78.7 to
 −91.0 dBc. The model's SFDR and second
 harmonic agree with the transistors' within 3 dB at every corner, and the
-stretch row is judged on the model. Its third harmonic is 3.3 to 7.3 dB below
-the transistors', which signoff/pending lists.
+stretch row is judged on the model. Its third harmonic is 3.4 to 7.5 dB below
+the transistors', which signoff/pending lists. Against the run of commit
+fba6591 the transistors' SFDR rose by 1.6 to 3.2 dB at tt, ss_cold, ff_cold
+and sf_cold, in their second harmonic. At tt, runs of the same bench on the
+drivers before and after the pull-up's gate moved to VDD gave 70.4 and
+72.0 dBc, so the rise follows the new driver, whose edges are faster and
+whose two output devices barely conduct together. The mechanism has not been
+traced further.
+
+Power-down
+----------
+
+pd stops the DAC for a wearable's sleep. While pd is high every register
+line is held low, so every leg sits at ground and draws nothing from VREF,
+the bias and the OTA stop, the OTA's output stage is held off, and a switch
+in the lower arm of the vcm divider cuts its 26 µA. Out falls to 0 V through
+Rf and the 16 branches and rests there, pulled down through about 20 kΩ.
+pd is asynchronous and wins over rst_n. It gates the register's outputs,
+not its content: while pd is high the register keeps loading the code on
+each clock edge, or holds its reset code while rst_n is low, and when pd
+falls the lines carry that content at once, with no clock edge needed. The
+current below is taken with the clock and code held.
+
+The figures are from the powerdown bench of the CI run named under
+"Electrical characteristics" (the whole DAC with its decoder, extracted
+ladder), except the time constant, which the model bench of the same run
+measures on dac_core from code 0, and ff at 1.98 V and 85 °C, which is from
+``make crossings`` on a clean clone of the same commit (nominal devices).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 18 18
+
+   * - corner
+     - VDD (nA)
+     - VREF (nA)
+     - total (nA)
+     - fall's time constant (ns)
+     - wake time (µs)
+   * - tt
+     - 1.1
+     - 0.1
+     - 1.3
+     - 339
+     - 1.003
+   * - ss_cold
+     - 0.8
+     - 0.1
+     - 0.9
+     - 424
+     - 1.304
+   * - ss_hot
+     - 1.6
+     - 0.5
+     - 2.1
+     - 438
+     - 1.299
+   * - ff_cold
+     - 1.9
+     - 0.1
+     - 2.0
+     - 257
+     - 0.749
+   * - sf_cold
+     - 0.8
+     - 0.1
+     - 1.0
+     - 342
+     - 1.092
+   * - ff, 1.98 V, 85 °C
+     - 12.2
+     - 1.2
+     - 13.4
+     -
+     - 0.741
+
+Most of the current is the decoder's leakage from VDD. The leg drivers'
+pull-ups are held at a gate-source voltage of VDD − VREF when off, so they
+leak a few picoamperes each (see "Leg drivers"). The time constant of the
+fall is set by Rf and the branches against the load, Cf and the OTA's output,
+and a single exponential of that time constant lies within 58 mV of the
+transistors' fall at tt. The wake time runs from pd's falling edge to the
+output's last exit from 0.5 LSB about its final value with code 0 applied,
+1.4 V, the largest move from 0 V. About half of it is the bias charging the
+OTA's mirror gates, and the output then slews and settles.
+
+The divider's switch is a 120 µm nfet at L = 0.15 µm with its gate at VDD.
+Its on-resistance is 6.3 Ω at tt and at most 8.8 Ω over the five corners and
+the crossings (ss at 1.62 V and 85 °C), and on the extracted ladder it moves
+vcm by 0.059 mV at tt and at most 0.091 mV (ss_res_low). These figures are
+from short decks outside the project, and the linearity and function rows
+include the switch.
 
 Output noise
 ------------
@@ -459,7 +568,7 @@ circuit of the linearity bench (ladder with its drivers and divider, OTA and
 bias, code lines through 1 kΩ, VREF through 10 Ω) with the MIM load on out. The
 figures are from ``signoff sim signoff/dac.toml noise --corner tt``, run of
 26 December 2026 by ``make datasheet-plots`` on a clean clone of commit
-fba6591, extracted, nominal devices.
+1955734, extracted, nominal devices.
 
 .. list-table::
    :header-rows: 1
@@ -468,13 +577,13 @@ fba6591, extracted, nominal devices.
    * - quantity
      - figure at tt
    * - output noise density at 1 kHz
-     - 243.1 nV/√Hz
+     - 242.9 nV/√Hz
    * - output noise density at 10 kHz
      - 95.7 nV/√Hz
    * - output noise density at 100 kHz
-     - 64.9 nV/√Hz
+     - 64.8 nV/√Hz
    * - output noise, 10 Hz to 500 kHz
-     - 49.2 µV rms (0.050 LSB rms)
+     - 49.1 µV rms (0.050 LSB rms)
    * - res_high_po units together, at 10 kHz
      - 39.6 nV/√Hz (17.1 % of the noise power)
    * - MOSFETs together, at 10 kHz
@@ -503,43 +612,58 @@ Leg drivers
 -----------
 
 The resistance of the leg driver's output inverter at the leg's working point
-(about 1.9 µA sourced and 4.4 µA sunk) is given below, from ``make drivers`` on
-the schematic driver with its drawn finger geometry, run of 25 December 2026.
+(about 1.9 µA sourced and 4.4 µA sunk), and the leakage from VREF of the
+pull-up when off, are given below, from ``make drivers`` on the schematic
+driver with its drawn finger geometry, run of 26 December 2026 on a clean
+clone of commit 1955734.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 20 20 20 20 20
 
    * - corner
      - pull-up (Ω)
      - pull-down (Ω)
      - ratio
+     - off pull-up leakage (pA)
    * - tt
      - 403.7
      - 397.3
      - 1.02
+     - 2.1
    * - ss_cold
      - 478.7
      - 458.7
      - 1.04
+     - 2.0
    * - ss_hot
      - 483.6
      - 505.9
      - 0.96
+     - 3.2
    * - ff_cold
      - 342.2
      - 319.0
      - 1.07
+     - 2.1
    * - sf_cold
      - 511.1
      - 326.1
      - 1.57
+     - 2.1
 
 The output pfet is a low-threshold device (sky130_fd_pr__pfet_01v8_lvt,
 23.4/0.35 µm in four fingers), because it has only 1.0 V of gate drive. The two
 sides match within 7 % at four corners. At sf_cold, the corner that slows the
 pfet and speeds the nfet, the pull-up is 1.57 times the pull-down, a difference
 of 185 Ω or 0.12 % of a 2R leg. This is listed as open in signoff/pending.
+With nominal devices on the extraction it costs 0.013 LSB of DNL, 0.012 LSB
+of INL and 0.034 % of gain at sf_cold, against the same driver matched at
+that corner. The pull-down's gate is driven from an inverter on VREF and the
+pull-up's from an inverter on VDD, so the off pull-up sits at
+VGS = VDD − VREF, 0.62 to 0.98 V, while the on pull-up still sees exactly
+−VREF. With its gate at VREF when off, as first built, each pull-up leaked
+15 nA at tt and 5.9 µA at fs, 1.62 V and 85 °C.
 
 Adaptation to a 1.8 V process
 -----------------------------

@@ -167,6 +167,41 @@ Pull-up and pull-down matched at tt only
    from 0.189 to 0.161 LSB (``signoff sim signoff/ladder.toml linearity``).
    The ratio at sf_cold stays listed in signoff/pending.
 
+Third matching attempt, poly ballast
+   Every device of the driver was made nine times wider (the low-threshold
+   pull-up 210.6 µm, the pull-down 54 µm, the pre-driver 36 and 9 µm) behind
+   about 345 Ω of res_high_po (W = 2.85 µm, L = 1.9 µm) in series with the
+   output, so that the ballast, which no process corner skews, holds most of
+   the 400 Ω. The ratio came to 0.967 to 1.051 at the five corners, fs_hot
+   and sf_hot (driver bench), and the difference at sf_cold fell from 185 to
+   20 Ω. DNL and INL at the five corners with nominal devices stayed within
+   0.03 LSB of the drawn driver, and the full-scale step at ss_hot settled in
+   671.2 ns. It was not taken. At that time the pull-up's gate sat at vref
+   when off, and the nine times wider pull-ups leaked 139 nA each at tt, so
+   the 22 drew 3.06 µA in power-down, and 52 µA each at fs_hot, which bowed
+   the INL there to −4.27 LSB through the reference's 10 Ω. The line's load
+   grew from about 5 to 50 fF and the cell from 13.85 to about 47 µm in
+   height. A helper nfet beside the pull-up, its gate on the driver's VDD
+   input, was screened first. Its gate drive, VDD − vref, spans 0.62 to
+   0.98 V over the supply range, and the ratio went to 0.64 at tt, 0.34 at
+   ff_cold and 1.45 at sf_cold. These were the three attempts at the ratio.
+
+What the ratio at sf_cold costs
+   The pull-up was scaled in an experiment deck outside the project until
+   the ratio was 1.00 at the corner, and the extracted ladder was run with
+   nominal devices both ways (the inl_bow bench and decks outside the
+   project, before the pull-up's gate moved to VDD). At sf_cold the mismatch
+   costs 0.013 LSB of DNL, 0.012 LSB of INL and 0.034 % of gain: DNL
+   −0.159/+0.067 against −0.146/+0.067 LSB matched, INL −0.083/+0.220
+   against −0.072/+0.217 LSB, gain error −0.333 against −0.299 %. A nodal
+   calculation by hand agrees: about 400 Ω of driver resistance in the
+   binary legs gives −0.10 LSB of DNL and ±0.095 LSB of INL, and 511 and
+   326 Ω in place of 400 and 400 Ω change that by less than 0.01 LSB. At
+   fs_hot, where the ratio is 0.73, matching the pull-up moved the INL from
+   −0.341 to −0.248 LSB, but most of that came from the narrower pull-up
+   leaking 24 % less. With the leakage removed, the ratio changed the INL by
+   less than 0.01 LSB.
+
 Operating points of the linearity sweep slowed by the low-threshold pfet
    With the low-threshold driver pfets in the extracted ladder, KLU's Newton
    iterations took about 240 iterations a code (4840 for 20 codes, against
@@ -495,6 +530,98 @@ Sine bench's table refused at sf_cold
    1e-14 s apart, below the ten digits that the table was printed with. The
    deck now prints time to full double precision.
 
+Power-down mode
+---------------
+
+The figures in this section are from ``signoff sim`` runs at one corner while
+the mode was built (the schematic ladder unless the extraction is named), and
+from the runs named with them.
+
+Register cleared by pd
+   The first decoder cleared its register with pd and set it to code 512
+   with rst_n, so t[7:0] needed flip-flops with both an asynchronous set and
+   an asynchronous clear. read_slang refuses two asynchronous loads in one
+   process, and with one load of a pd-dependent value Yosys leaves an
+   asynchronous-load flip-flop ($_ALDFF_PP_) that the stock flow's synthesis
+   does not map (its check stopped on 8 unmapped cells). The register now
+   resets to code 512 alone, and each of the 21 lines is the register's
+   output gated by pd (a nor2b cell), with a false path from pd in the flow's
+   constraints. pd wins over rst_n, and the lines carry the register's
+   content again as soon as pd falls. The routed decoder has 101 cells and
+   keeps 7.14 ns of setup and 0.75 ns of hold slack.
+
+Short-channel switches leaked into the bias and stage 1
+   The first cut of the bias and OTA switches used pfets of L = 0.15 µm. In
+   power-down at ff, 1.98 V and 85 °C they leaked 188 nA from VDD, and awake
+   the pref clamp's 9.3 nA cut the bias by 0.4 % and the clamp on stage 1's
+   output moved out by 99 µV (0.1 LSB). At L = 0.5 µm the same pfets leak a
+   few picoamperes. The enable switch in the bias's resistor string was
+   widened to 8 µm at that length and has 1.19 kΩ at tt and 1.59 kΩ at
+   sf_cold, which lowers the bias by 0.2 to 0.3 %.
+
+Divider switch of 45 µm
+   An nfet of 45 µm at L = 0.15 µm in the divider's lower arm had 16.9 Ω at
+   tt and 23.7 Ω at ss_hot and ss_res_low, against the 12 Ω that keeps vcm
+   within 0.1 mV. It is now 120 µm in twenty 6 µm fingers, 6.3 Ω at tt and
+   8.8 Ω at worst over the five corners and the crossings. The first drawing
+   had one contact a drain column, which added about 3 Ω of wiring and left
+   0.108 mV of vcm error at ss_res_low on the extraction. Five contacts a
+   column with met2 and met3 plates bring the wiring to about 1.1 Ω and the
+   error to 0.091 mV.
+
+Pull-up leakage
+   With the divider and the OTA off, the 22 drivers' low-threshold pull-ups
+   set the power-down current. Their gates sat at vref when off, so each had
+   VGS = 0 with 1.0 V across it and leaked 15.4 nA at tt, 45 nA at ff_cold,
+   2.68 µA at ff, 1.98 V and 85 °C and 5.9 µA at fs_hot (driver bench).
+   On the extracted ladder the power-down current was 0.341 µA at tt,
+   1.044 µA at ff_cold and 60.7 µA at ff, 1.98 V and 85 °C. Awake, the same
+   leakage flows from vref through every driver that pulls down, up to
+   129 µA at fs_hot, and its code-dependent drop across the reference's
+   10 Ω bowed the end-point INL to −0.341 LSB at code 255 with nominal
+   devices (see "The bow at fs_hot" under "Crossings"). The pull-up's gate is
+   now driven by an inverter of its own on VDD, and the pull-down's by the
+   inverter on vref as before. On, the pull-up sees VGS = −vref exactly as
+   before, so its resistance and its match with the pull-down are
+   unchanged (``make drivers``). Off, it sits at VGS = VDD − vref, 0.62 to
+   0.98 V, and leaks 2.1 pA at tt and 20.7 pA at ff, 1.98 V and 85 °C. The
+   power-down current fell to 1.3 nA at tt and 13.4 nA at ff, 1.98 V and
+   85 °C, where the decoder's 12 nA from VDD is the largest share. The
+   ladder gained a vdd port and a VDD strap along the driver row, and each
+   driver cell grew from 13.85 to 18.55 µm in height inside the block's
+   outline. Each transition now draws 71 fC from VDD at tt and 174 fC from
+   vref, where it drew 215 fC from vref, and the line's load grew from about
+   5 to 8 fF. The first drawing of the two pre-drivers used two fingers each
+   and made a linearity sweep on the extraction 1.6 to 1.9 times slower,
+   because every finger extracts as a device of its own and the second gate
+   net doubles the small capacitances inside each cell. Single fingers bring
+   it to 1.3 to 1.5 times. The rest comes from the second gate net.
+
+Time constant of the fall
+   With every leg at ground, out was expected to fall through Rf and the
+   branches (about 20 kΩ) into the 10 pF load in about 200 ns. The model
+   bench measures 334 ns at tt (253 ns at ff_cold, 432 ns at ss_hot),
+   because Cf and the OTA's output node add to the load. Out also hesitates
+   for the first tens of nanoseconds while the OTA turns off, so a single
+   exponential is up to 58 mV off 68 ns after pd rises at tt. At one, two
+   and three time constants the transistors sit at 0.369, 0.127 and 0.044 of
+   the start, against 0.368, 0.135 and 0.050. The model keeps the measured
+   time constant as the area under the fall over its height.
+
+pd left open in the testbenches
+   The decoder's testbenches first left the new pd input unconnected, so
+   Icarus read it as z and every line as x (4098 failures and 106 unknown
+   outputs). Every instance now ties pd, and the reset test takes pd from its
+   command line and stops when it is not given.
+
+The model's decay began a nanosecond early
+   When pd moved on a whole nanosecond, the model's update could run before
+   the process that notes the time of the change, so the decay began 1 ns
+   early. The update now reads copies made by the processes that note the
+   changes. A first form of the pd logic also slowed the model's sine of
+   4160 updates from 17 to 24 s. A flag now skips the search for changes
+   when no input has moved.
+
 Run time
 --------
 
@@ -612,18 +739,40 @@ Model bench ran the whole DAC
    within 5e-5 LSB at every code at tt, and a model run took 3.4 core-minutes
    at tt on the extraction before the supply nets were redrawn.
 
+Power-down and the new driver in CI's time
+   The powerdown bench adds five runs of about 45 s of CPU each on the
+   extraction, and its fault a layout build and one more run. The pull-up's
+   gate on VDD gives each driver a second gate net, and in runs of both
+   trees side by side at tt a linearity sweep on the extraction took 1.3 to
+   1.5 times as long (31.9 against 22.4 s at tt, 34.5 against 28.6 s at
+   fs_hot) and the function run 1.12 times. Single-finger pre-drivers had
+   already brought the sweep down from 1.6 to 1.9 times. The CI run of
+   commit 1955734 pinned to two cores took 62.9 minutes and 114.5
+   core-minutes (linearity 37.3, function 31.3, faults 11.6, model 10.9,
+   start-up 6.3, step 5.5, powerdown 3.0) while a second CI run used two
+   other cores, and a run of the same commit with ``make crossings``,
+   ``make sine`` and ``make datasheet-plots`` on the other six cores took
+   62.8 minutes and 115.8 core-minutes. The run of commit 8a16861 took 38.0
+   minutes and 69.7 core-minutes alone. The step, start-up and model benches
+   did not change, yet took 1.4 to 2.2 times their earlier CPU, so the
+   machine's load accounts for much of the growth. No run on an otherwise
+   idle machine has been made, and the budget of 60 minutes stays listed in
+   signoff/pending.
+
 Crossings
 ---------
 
-``make crossings`` ran the loop, step, startup, linearity and function benches
-once with nominal devices, on the extracted ladder with the schematic OTA,
-bias and decoder, at six corners beyond the five of the lock
-(crossings/crossings.toml). The figures below are from its run of 26 December
-2026 on a clean clone of commit fba6591 (build/crossings/rows.txt and the
-benches' logs). No row was missed at any of them. ff at 1.62 V and 85 °C was
-added for fast and hot at low supply. The two passives-against-transistors
-runs pair high resistance and capacitance with ff at 1.98 V and 0 °C, and low
-resistance and capacitance with ss at 1.62 V and 85 °C.
+``make crossings`` ran the loop, step, startup, powerdown, linearity,
+function and inl_bow benches once with nominal devices, on the extracted
+ladder with the schematic OTA, bias and decoder, at seven corners beyond the
+five of the lock (crossings/crossings.toml). The figures below are from its
+run of 26 December 2026 on a clean clone of commit 1955734 (build/crossings/
+rows.txt and the benches' logs). No row was missed at any of them. ff at
+1.62 V and 85 °C adds fast and hot at low supply, and ff at 1.98 V and 85 °C
+(ff_hot) the corner where the power-down current is largest. The two
+passives-against-transistors runs pair high resistance and capacitance with
+ff at 1.98 V and 0 °C, and low resistance and capacitance with ss at 1.62 V
+and 85 °C.
 
 .. list-table::
    :header-rows: 1
@@ -638,73 +787,157 @@ resistance and capacitance with ss at 1.62 V and 85 °C.
      - INL (LSB)
      - start-up (µs)
      - function, worst (LSB)
+     - power-down (nA)
+     - wake (µs)
    * - fs_hot
      - fs, 1.62 V, 85 °C, typical
      - 67.7
-     - 68.1 to 70.3
-     - 0.160
+     - 68.0 to 70.3
+     - 0.161
      - 530 / 509
-     - −0.082 / +0.261
-     - −0.341 / +0.022
+     - −0.184 / +0.068
+     - −0.107 / +0.243
      - 0.227
-     - 0.252
+     - 0.239
+     - 6.2
+     - 1.112
    * - sf_hot
      - sf, 1.62 V, 85 °C, typical
      - 68.3
      - 67.6 to 70.2
      - 0.199
-     - 529 / 511
-     - −0.160 / +0.064
-     - −0.087 / +0.216
+     - 528 / 511
+     - −0.162 / +0.065
+     - −0.088 / +0.218
      - 0.225
-     - 0.210
+     - 0.213
+     - 6.7
+     - 1.039
    * - ss_high_supply
      - ss, 1.98 V, 0 °C, high
      - 78.5
      - 70.8 to 73.3
      - 0.099
-     - 632 / 624
-     - −0.168 / +0.062
-     - −0.099 / +0.221
+     - 631 / 624
+     - −0.169 / +0.062
+     - −0.101 / +0.222
      - 0.272
-     - 0.214
+     - 0.216
+     - 1.9
+     - 1.146
    * - ff_low_supply
      - ff, 1.62 V, 85 °C, low
      - 64.3
-     - 67.5 to 70.1
+     - 67.4 to 70.1
      - 0.189
      - 401 / 382
-     - −0.080 / +0.039
-     - −0.077 / +0.077
+     - −0.177 / +0.075
+     - −0.094 / +0.248
      - 0.161
-     - 0.065
+     - 0.245
+     - 9.5
+     - 0.860
+   * - ff_hot
+     - ff, 1.98 V, 85 °C, low
+     - 69.1
+     - 69.8 to 71.7
+     - 0.157
+     - 397 / 391
+     - −0.177 / +0.075
+     - −0.097 / +0.251
+     - 0.152
+     - 0.249
+     - 13.4
+     - 0.741
    * - ff_res_high
      - ff, 1.98 V, 0 °C, high
      - 79.1
      - 71.1 to 73.0
-     - 0.127
-     - 648 / 642
-     - −0.122 / +0.058
-     - −0.063 / +0.188
+     - 0.128
+     - 647 / 641
+     - −0.129 / +0.058
+     - −0.066 / +0.193
      - 0.282
-     - 0.187
+     - 0.192
+     - 2.0
+     - 1.147
    * - ss_res_low
      - ss, 1.62 V, 85 °C, low
-     - 63.6
+     - 63.5
      - 67.6 to 70.3
      - 0.160
      - 390 / 368
-     - −0.221 / +0.080
-     - −0.134 / +0.279
+     - −0.226 / +0.080
+     - −0.136 / +0.283
      - 0.159
-     - 0.270
+     - 0.275
+     - 2.1
+     - 0.878
 
-The lowest margins, 63.6° and 64.3°, are at code 1023 with low passives at
+The lowest margins, 63.5° and 64.3°, are at code 1023 with low passives at
 1.62 V and 85 °C, where the crossover is highest (9.4 and 9.6 MHz). The
 open-loop gain falls below 70 dB at the ends of the swing at every corner at
 1.62 V and 85 °C, as it does at the slow corners of the lock. The tail keeps
 the least voltage, 0.099 V, at ss_high_supply, where the degeneration's drop
-is largest against the pair's gate-source voltage. fs_hot bows the end-point
-INL negative (−0.341 LSB at code 255, gain error −0.95 %) where every other
-corner but ff_low_supply bows it positive. Its largest DNL steps are at codes
-31 and 64.
+is largest against the pair's gate-source voltage. The power-down current is
+largest at ff_hot, 13.4 nA, of which 12.2 nA is the decoder's leakage from
+VDD.
+
+The bow at fs_hot
+   Before the pull-up's gate moved to VDD, fs_hot bowed the end-point INL
+   negative (−0.341 LSB at code 255, gain error −0.95 %) where every other
+   corner bowed it positive. The inl_bow bench runs the nominal linearity
+   sweep on the extraction as built and with one suspect taken out at a
+   time: the OTA replaced by an amplifier of gain 10⁶, the pull-ups scaled
+   until the driver's ratio is 1.00 at that corner, the pull-ups' off-state
+   leakage cut, and the reference's 10 Ω replaced by 1 mΩ. In runs of the
+   same bench on the earlier driver, fs_hot gave −0.341/+0.022 LSB as built,
+   −0.363/+0.021 with the ideal amplifier, −0.248/+0.013 with the pull-ups
+   matched, −0.105/+0.243 without the leakage and −0.134/+0.097 with the
+   ideal reference. The leakage set the bow: each off pull-up leaked 5.9 µA
+   there, the number of off drivers follows the segment count and the zero
+   bits, and their current through the reference's 10 Ω bowed the curve in
+   a sawtooth within each 64 codes (0.50 LSB at code 63 against 0.06 LSB at
+   code 64). The OTA worked slightly against it and the ratio added about
+   0.01 LSB. With the pull-up's gate at VDD the same run of commit 1955734
+   gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - as built
+        - ideal amplifier
+        - pull-up matched
+        - no leakage
+        - ideal reference
+      * - fs_hot
+        - −0.107 / +0.243
+        - −0.121 / +0.225
+        - −0.115 / +0.245
+        - −0.107 / +0.243
+        - −0.109 / +0.125
+      * - sf_hot
+        - −0.088 / +0.218
+        - −0.100 / +0.203
+        - −0.081 / +0.216
+        - −0.088 / +0.218
+        - −0.090 / +0.103
+      * - ff_hot
+        - −0.097 / +0.251
+        - −0.106 / +0.232
+        - −0.097 / +0.251
+        - −0.097 / +0.251
+        - −0.099 / +0.116
+      * - ss_res_low
+        - −0.136 / +0.283
+        - −0.150 / +0.269
+        - −0.138 / +0.283
+        - −0.136 / +0.283
+        - −0.139 / +0.153
+
+   Every corner now bows positive. About half of the bow is the legs' own
+   code-dependent current through the reference's 10 Ω, and most of the
+   rest is the drivers' resistance in the binary section, about 0.1 LSB by
+   a nodal calculation by hand. The driver's ratio and the OTA each move the
+   INL by 0.02 LSB or less.

@@ -210,9 +210,10 @@ Review of the plan beyond the specification
 The plan's section on the work beyond the specification (verification on two
 cores, a purer sine, the power-down mode, the OTA and bias drawn, the macro)
 was read against the specification, the rest of the plan and the built
-circuits, without simulation. N1, N2, N5 and M1 are built, and their
-results are from the runs named in them. N3 and N4 belong to parts that are
-not built yet, and their results are still open.
+circuits, without simulation. N1, N2, N3, N5, M1 and the minor notes on the
+power-down mode are built, and their results are from the runs named in
+them. N4 belongs to a part that is not built yet, and its result is still
+open.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +265,16 @@ not built yet, and their results are still open.
      - pd takes priority over rst_n and has a false path like an asynchronous
        reset. The reset test runs with pd low and with pd high.
      - rows decoder_setup and decoder_reset
-     - Not built yet.
+     - Met. Each of the 21 lines is the register's output gated by pd after
+       the register (a register cleared by pd would need flip-flops with
+       both an asynchronous set and clear, which read_slang and the stock
+       flow's synthesis do not map), and flow/decoder.sdc gives pd a false
+       path. The routed decoder (101 cells) keeps 7.14 ns of setup and
+       0.75 ns of hold slack. The reset test runs with pd low (code 512) and
+       pd high (every line low), on the RTL and the gate netlist, with 0
+       unknown outputs, and decoder_tb checks every line low under 40 pd
+       episodes, some overlapping rst_n, and the lines again one clock after
+       pd falls (CI run of commit 1955734).
    * - N4
      - The stock flow buffers the decoder's ports and adds a clock tree and
        repair cells, so the macro's drawn decoder would not be the simulated
@@ -316,3 +326,34 @@ not built yet, and their results are still open.
        (``make sine`` on commit fba6591), which signoff/pending lists. The
        stretch row sfdr is met: the model gives 69.1 to 73.1 dBc in the CI
        run of commit fba6591.
+   * - m1
+     - ff_cold is the fast corner that leaks least, so the power-down current
+       at tt and the lock's corners would hide the largest leakage.
+     - minor
+     - The power-down current is shown at ff, 1.98 V and 85 °C too.
+     - ``make crossings`` (corner ff_hot)
+     - Shown. 13.4 nA at ff_hot, 12.2 nA of it the decoder's from VDD, against
+       1.3 nA at tt (``make crossings`` and the CI run of commit 1955734).
+       With the drivers' pull-ups at a gate-source voltage of 0 V when off,
+       as first built, it was 60.7 µA there and 1.04 µA at ff_cold; their
+       gates are now driven from VDD (design notes, "Pull-up leakage").
+   * - m2
+     - With every leg at ground, out is pulled to 0 V through Rf and the
+       branches, not left floating.
+     - minor
+     - The wake time starts from 0 V, and the datasheet and the model say so.
+     - row wake_time, the model's pd input
+     - Met. Out rests within 0.01 mV of 0 V in power-down at the five
+       corners, the wake to 0.5 LSB of code 0 takes 0.749 to 1.304 µs, and
+       the model falls to 0 V with the time constant that the model bench
+       measures, 257 to 438 ns (CI run of commit 1955734).
+   * - m3
+     - Two divider switches of opposite types track neither over the sf and
+       fs corners nor over supply.
+     - minor
+     - One nfet in the 3-unit arm, at most 12 Ω.
+     - ladder.toml's LVS and extraction, the linearity rows
+     - Met with 120 µm, 6.3 Ω at tt and 8.8 Ω at worst over the five
+       corners and the crossings; 45 µm gave 23.7 Ω. On the extraction vcm
+       moves by at most 0.091 mV (ss_res_low). The switch is drawn in the
+       ladder core, and ladder.toml ends SIGNOFF PASS.

@@ -14,9 +14,15 @@ resistor equals the network's Thevenin resistance, so the gain is −1 about
 of about Rf·Cf, so the OTA's pair stays within its linear range on the steps of
 a full-scale 100 kHz sine.
 
+A power-down input, pd, stops the bias and the OTA, holds every register line
+low so that every leg sits at ground, and cuts the vcm divider with a switch
+in its lower arm. Out then falls to 0 V through Rf and the branches and rests
+there. The DAC draws about a nanoampere in power-down, and its output is
+within 0.5 LSB of the code's within 1.3 µs of pd falling at every corner.
+
 ```
 code[9:0] ─► decoder ─► register ─21─► leg drivers ─► ladder ─► s ─┬─► ota(−) ─┬─► out ─► 10 pF
-clk, rst_n,   (4 to 15)  (sky130_fd_sc_hd)  (vref)     (res_high_po) │   ota(+) ◄── vcm (0.7 vref divider)
+clk, rst_n,   (4 to 15)  (sky130_fd_sc_hd)  (vref, vdd) (res_high_po)│   ota(+) ◄── vcm (0.7 vref divider)
 pd                       (pd: every line low)                        └── Rf ∥ Cf ──┘     bias ─► ota
                                                          pd ─► bias ─► pd_n ─► ota, divider switch
              └──────── drawn core (layout/ladder.tcl): drivers, array, Rf, divider ────────┘
@@ -44,9 +50,9 @@ their schematic and gate netlists.
 
 | file | subcircuit | content |
 |---|---|---|
-| circuits/leg_driver.spice | leg_driver | pre-driver and output inverter on vref, low-threshold output pfet, about 400 Ω each side at tt, drawn by layout/leg_driver.tcl |
+| circuits/leg_driver.spice | leg_driver | output inverter on vref with a low-threshold pfet, about 400 Ω each side at tt; the pull-down's pre-driver on vref and the pull-up's on vdd, so the pull-up is held hard off; drawn by layout/leg_driver.tcl |
 | circuits/vcm_divider.spice | vcm_divider | 7 units over 3 units, 3.6 pF MIM decoupling, a 120 µm nfet in the lower arm that cuts the divider in power-down |
-| circuits/ladder.spice | ladder | 22 drivers, 15 segment legs, 6-bit R-2R with its 2R termination, Rf of 8 units, divider, 2 dummies, drawn by layout/ladder.tcl |
+| circuits/ladder.spice | ladder | 22 drivers, 15 segment legs, 6-bit R-2R with its 2R termination, Rf of 8 units, divider with its switch, 2 dummies, drawn by layout/ladder.tcl |
 | circuits/ota.spice | ota | lvt pair 128/3.2 µm near weak inversion with 3.7 kΩ of degeneration a side and a 36 µA tail, pfet mirror, pfet common source, class-A sink, 1.5 pF Miller capacitor with a 4.5 kΩ nulling resistor, 5.5 pF feedback capacitor Cf from the summing node to its own port fb, a clamp that holds the output stage off in power-down |
 | circuits/bias.spice | bias | res_high_po from vdd into a diode nfet, mirrored to about 12 µA, with the power-down inverter (pd to pd_n), a switch in the resistor string and clamps on every mirror |
 | circuits/dac.spice | dac, dac_core | dac is the decoder netlist beside dac_core, which holds the ladder, ota and bias with the register's 21 lines and pd as ports |
@@ -66,11 +72,16 @@ The core is one row of 70 res_high_po stripes (W = 0.69 µm, L = 168 µm) at a
 every 2R leg sit at mirror positions q and 69 − q, so each leg's centroid and
 Rf's lie at the centre of the row, and the binary section's single units are
 within ±15 µm of it. Each leg's driver sits under the unit it drives, in one
-row of 22 abutted 6 µm cells. The mid-point of every leg is a met3 track
+row of 22 abutted cells of 6 by 18.55 µm, whose pull-up pre-driver sits in a
+VDD well of its own under a 3 µm met3 VDD strap. The mid-point of every leg is a met3 track
 above the row. Every segment leg joins the 3 µm met3 s bus below the row by the same stub, and Rf's units join it
 through a collector of their own at the centre, where the port s is
-labelled. The two 30 µm MIM capacitors of vcm sit beside the row. The block is
-185.9 by 254.6 µm (47 320 µm²).
+labelled. The two 30 µm MIM capacitors of vcm sit beside the row, and the
+divider's power-down switch, a 120 µm nfet in twenty fingers with a
+substrate tap of its own, sits above the row's left end beside the top routing
+channel, where the lower arm's three units meet it on a track of their own.
+The block is 185.9 by 254.6 µm
+(47 320 µm²).
 
 The supply wiring is drawn so that the rc extraction sees vss and vref as few
 pieces, because every contact of a long strip extracts as a branch of its
@@ -92,7 +103,7 @@ bench of both configurations. `make layout-png` draws doc/ladder_layout.png.
 The ladder is drawn and every bench simulates its extraction with wire
 resistance, with the OTA, the bias and the decoder from their schematic and
 gate netlists. The figures below are from the CI run of 26 December 2026 on a
-clean clone of commit fba6591 (`taskset -c 0,1 bash .ci/run` with an empty
+clean clone of commit 1955734 (`taskset -c 0,1 bash .ci/run` with an empty
 HOME, which calls `make test` and so `signoff run` on both configurations).
 The linearity rows ran 20 fixed seeds at each of the five corners of the
 locked limits (tt, ss_cold, ss_hot, ff_cold, sf_cold), 100 sweeps. The model
@@ -100,56 +111,67 @@ rows come from the real-number model with its parameters from block
 simulations at the same corner, compared with a clocked transistor run of
 dac_core (the ladder, OTA and bias) driven by the register's 21 lines over the
 function bench's 64 codes. The run ended with SIGNOFF PASS for
-signoff/dac.toml (17 of 17 rows met, the three planted faults caught) and for
+signoff/dac.toml (19 of 19 rows met, the four planted faults caught) and for
 signoff/ladder.toml (DRC, LVS, extraction, the dnl row at five corners, the
-planted layout fault caught), in 31.8 minutes on two cores and 58.1
-core-minutes; other runs shared the machine's other six cores for its first
-nine minutes. The stretch rows (end-point INL within ±0.75 LSB, and SFDR) are
-printed and gate nothing. Both are met.
+planted layout fault caught), in 62.9 minutes on two cores and 114.5
+core-minutes, while a second CI run used two other cores. That is over the
+project's budget of 60 minutes on two cores, which signoff/pending lists. The stretch rows (end-point INL within
+±0.75 LSB, and SFDR) are printed and gate nothing. Both are met. The
+power-down rows are the project's own.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| DNL | ±0.8 LSB | −0.504 / +0.231 LSB | ss_cold / sf_cold, mismatch | extracted ladder, CI run | met |
-| end-point INL | ±1.5 LSB | −0.330 / +0.563 LSB | sf_cold / ff_cold, mismatch | extracted ladder, CI run | met |
-| end-point INL, stretch | ±0.75 LSB | −0.330 / +0.563 LSB | sf_cold / ff_cold, mismatch | extracted ladder, CI run | met |
-| midscale offset | ±8 mV | −5.43 / +6.19 mV | ff_cold / ff_cold, mismatch | extracted ladder, CI run | met |
-| ladder DNL magnitude, nominal devices | ≤ 0.8 LSB | 0.168 LSB | ss_cold | extracted ladder, CI run (signoff/ladder.toml) | met |
+| DNL | ±0.8 LSB | −0.431 / +0.143 LSB | ss_cold / sf_cold, mismatch | extracted ladder, CI run | met |
+| end-point INL | ±1.5 LSB | −0.367 / +0.694 LSB | ss_hot / ff_cold, mismatch | extracted ladder, CI run | met |
+| end-point INL, stretch | ±0.75 LSB | −0.367 / +0.694 LSB | ss_hot / ff_cold, mismatch | extracted ladder, CI run | met |
+| midscale offset | ±8 mV | −6.74 / +5.90 mV | ff_cold / ff_cold, mismatch | extracted ladder, CI run | met |
+| ladder DNL magnitude, nominal devices | ≤ 0.8 LSB | 0.172 LSB | ff_cold | extracted ladder, CI run (signoff/ladder.toml) | met |
 | full-scale settling to 0.5 LSB | ≤ 800 ns | 671 ns (rising) | ss_hot | extracted ladder, CI run | met |
 | phase margin, codes 0, 512, 1023 | ≥ 55° | 68.7° | sf_cold, code 1023 | extracted ladder, CI run | met |
 | start-up after the supply ramp | ≤ 20 µs | 0.307 µs | ss_hot | extracted ladder, CI run | met |
-| function at typical | 0 codes wrong | 0 (worst 0.227 LSB) | tt | extracted ladder, CI run | met |
-| function at every corner | 0 codes wrong | 0 (worst 0.244 LSB) | all five | extracted ladder, CI run | met |
-| power, VDD plus VREF, 1 MHz | ≤ 0.8 mW | 0.551 mW | tt | extracted ladder, CI run | met |
-| model against transistors, 64 codes | ≤ 1 LSB | 0.116 LSB | ff_cold, code 1023 | model against extracted ladder, CI run | met |
-| SFDR, 100 kHz full-scale sine, stretch | ≥ 66 dBc | 69.1 dBc | ss_cold | model, CI run | met |
-| decoder testbench, 1024 codes | 0 failures | 0 (2051 checks) | | RTL and model, Icarus, CI run | met |
-| decoder outputs unknown after reset | 0 | 0 | | RTL, Icarus, CI run | met |
-| decoder setup slack, 5 % derate | ≥ 0 ns | 7.38 ns | slow Liberty | routed decoder, stock flow, CI run | met |
-| decoder hold slack, 5 % derate | ≥ 0 ns | 0.69 ns | fast Liberty | routed decoder, stock flow, CI run | met |
-| decoder routing and antenna violations | 0 | 0 | | routed decoder (78 cells), CI run | met |
+| function at typical | 0 codes wrong | 0 (worst 0.230 LSB) | tt | extracted ladder, CI run | met |
+| function at every corner | 0 codes wrong | 0 (worst 0.250 LSB) | all five | extracted ladder, CI run | met |
+| power, VDD plus VREF, 1 MHz | ≤ 0.8 mW | 0.550 mW | tt | extracted ladder, CI run | met |
+| model against transistors, 64 codes | ≤ 1 LSB | 0.116 LSB | ff_cold | model against extracted ladder, CI run | met |
+| SFDR, 100 kHz full-scale sine, stretch | ≥ 66 dBc | 71.5 dBc | sf_cold | model, CI run | met |
+| decoder testbench, 1424 codes, 40 pd episodes | 0 failures | 0 (2627 checks a view) | | RTL and gate netlist with the model, Icarus, CI run | met |
+| decoder outputs unknown after reset, pd low and high | 0 | 0 | | RTL and gate netlist, Icarus, CI run | met |
+| decoder setup slack, 5 % derate | ≥ 0 ns | 7.14 ns | slow Liberty | routed decoder, stock flow, CI run | met |
+| decoder hold slack, 5 % derate | ≥ 0 ns | 0.75 ns | fast Liberty | routed decoder, stock flow, CI run | met |
+| decoder routing and antenna violations | 0 | 0 | | routed decoder (101 cells), CI run | met |
+| power-down current, VDD plus VREF | ≤ 1 µA | 1.3 nA | tt | extracted ladder, CI run | met |
+| wake time to 0.5 LSB of code 0 | ≤ 5 µs | 1.304 µs | ss_cold | extracted ladder, CI run | met |
 
-Per corner, from the same run:
+Per corner, from the same run (the power-down current is a row at tt, and the
+same bench prints it at the other corners):
 
-| corner | settling rise / fall (ns) | phase margin at 0 / 512 / 1023 (°) | unity gain (MHz) | start-up (µs) | power (mW) | model error (LSB) | model SFDR (dBc) |
-|---|---|---|---|---|---|---|---|
-| tt | 508 / 498 | 78.3 / 75.4 / 71.6 | 9.4 to 10.3 | 0.209 | 0.551 | 0.100 | 71.6 |
-| ss_cold | 640 / 621 | 81.0 / 77.1 / 72.3 | 7.1 to 7.8 | 0.282 | 0.383 | 0.060 | 69.1 |
-| ss_hot | 671 / 651 | 80.0 / 75.9 / 71.4 | 6.3 to 6.9 | 0.307 | 0.383 | 0.090 | 73.1 |
-| ff_cold | 379 / 374 | 75.9 / 73.5 / 70.4 | 13.3 to 14.4 | 0.143 | 0.793 | 0.116 | 70.8 |
-| sf_cold | 504 / 486 | 77.0 / 73.2 / 68.7 | 8.8 to 9.6 | 0.209 | 0.443 | 0.100 | 69.3 |
+| corner | settling rise / fall (ns) | phase margin at 0 / 512 / 1023 (°) | unity gain (MHz) | start-up (µs) | power (mW) | model error (LSB) | model SFDR (dBc) | power-down (nA) | wake (µs) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 507 / 498 | 78.3 / 75.3 / 71.5 | 9.4 to 10.3 | 0.209 | 0.550 | 0.100 | 73.3 | 1.3 | 1.003 |
+| ss_cold | 639 / 621 | 81.0 / 77.1 / 72.2 | 7.1 to 7.8 | 0.282 | 0.383 | 0.060 | 71.5 | 0.9 | 1.304 |
+| ss_hot | 671 / 651 | 79.9 / 75.8 / 71.3 | 6.3 to 6.9 | 0.307 | 0.383 | 0.087 | 74.5 | 2.1 | 1.299 |
+| ff_cold | 379 / 374 | 75.9 / 73.5 / 70.4 | 13.3 to 14.4 | 0.143 | 0.792 | 0.116 | 72.6 | 2.0 | 0.749 |
+| sf_cold | 503 / 486 | 77.0 / 73.1 / 68.7 | 8.8 to 9.6 | 0.209 | 0.443 | 0.100 | 71.5 | 1.0 | 1.092 |
+
+The mismatch rows' extremes moved against the run of commit fba6591 (DNL
+−0.504 to −0.431 LSB, INL +0.563 to +0.694 LSB, offset −5.43 to −6.74 mV)
+although the nominal figures moved by less than 0.01 LSB. This is expected
+where devices are added, as the power-down switches and the drivers'
+pre-drivers are, because each seed's draws then fall differently on the
+devices. It was not traced device by device.
 
 The stretch SFDR row is judged on the model. The transistor sine bench
-(`make sine`, run of 26 December 2026 on a clean clone of commit fba6591)
+(`make sine`, run of 26 December 2026 on a clean clone of commit 1955734)
 drives dac_core and the model with the same 51 cycles in 512 updates and
 counts spurs up to 500 kHz:
 
 | corner | SFDR, transistors / model (dBc) | h2, transistors / model (dBc) | h3, transistors / model (dBc) | summing node's swing (mV) |
 |---|---|---|---|---|
-| tt | 70.4 / 71.4 | −70.4 / −71.4 | −87.3 / −90.7 | 50.9 |
-| ss_cold | 69.8 / 69.0 | −69.8 / −69.0 | −80.2 / −83.9 | 52.1 |
-| ss_hot | 74.7 / 72.9 | −75.6 / −72.9 | −78.7 / −82.3 | 55.3 |
-| ff_cold | 71.7 / 70.7 | −71.7 / −70.7 | −91.0 / −98.3 | 49.3 |
-| sf_cold | 67.8 / 69.1 | −67.8 / −69.1 | −82.8 / −86.1 | 54.1 |
+| tt | 72.0 / 73.1 | −72.0 / −73.1 | −87.4 / −90.8 | 51.0 |
+| ss_cold | 73.0 / 71.3 | −73.0 / −71.3 | −80.4 / −83.9 | 52.2 |
+| ss_hot | 74.7 / 74.2 | −77.2 / −74.2 | −78.7 / −82.3 | 55.4 |
+| ff_cold | 73.5 / 72.4 | −73.5 / −72.4 | −91.0 / −98.5 | 49.3 |
+| sf_cold | 69.9 / 71.3 | −69.9 / −71.3 | −82.9 / −86.4 | 54.1 |
 
 With the first OTA, runs outside the project put the transistors' SFDR at
 the slow corners at 55.8 to 59.4 dBc, set by the third harmonic: the summing
@@ -163,29 +185,49 @@ transistors' SFDR is now set by the second harmonic at four corners, from
 rising steps whose time constant is 0.7 to 1.8 ns longer than falling ones,
 and at ss_hot by the codes' own spur at 232 kHz (−74.3 dBc for the ideal
 codes). The model follows that second
-harmonic within 3 dB at every corner. Its third harmonic lies 3.3 to 7.3 dB
+harmonic within 3 dB at every corner. Its third harmonic lies 3.4 to 7.5 dB
 below the transistors', which signoff/pending lists.
 
 Power is a row at typical only. The other corners' power is printed by the
 same function bench.
 
+The powerdown bench runs the whole DAC with its decoder. pd is high from the
+start with the clock held and code 0 applied, and the current from VDD and
+VREF is averaged over the 2 µs before pd falls at 4 µs. The clock then runs at
+1 MHz, and the wake time is taken from pd's falling edge to the output's last
+exit from 0.5 LSB about its final value, 1.4 V, the largest move from 0 V.
+In power-down the decoder's leakage from VDD is most of the current (1.1 of
+1.3 nA at tt). At ff, 1.98 V and 85 °C, printed by `make crossings`, the DAC
+draws 13.4 nA, 12.2 nA of it from VDD. The model bench measures the output's
+fall to 0 V after pd rises from code 0: its time constant is 339 ns at tt,
+424 and 438 ns at ss_cold and ss_hot, 257 ns at ff_cold and 342 ns at sf_cold,
+set by Rf and the branches against the load, Cf and the OTA's output. The
+divider's switch has 6.3 Ω at tt and at most 8.8 Ω over the five corners and
+the crossings, and moves vcm by at most 0.091 mV on the extraction (short
+decks outside the project).
+
 The datasheet, doc/datasheet.rst, gathers these figures with the curves, the
 noise estimate and the pins.
 
 The leg driver's resistance at the leg's working point (about 1.9 µA sourced
-and 4.4 µA sunk), from `make drivers` on the schematic driver with its drawn
-finger geometry, run of 25 December 2026:
+and 4.4 µA sunk), and the leakage from VREF of its pull-up when off, from
+`make drivers` on the schematic driver with its drawn finger geometry, run of
+26 December 2026 on a clean clone of commit 1955734:
 
-| corner | pull-up (Ω) | pull-down (Ω) | ratio |
-|---|---|---|---|
-| tt | 403.7 | 397.3 | 1.02 |
-| ss_cold | 478.7 | 458.7 | 1.04 |
-| ss_hot | 483.6 | 505.9 | 0.96 |
-| ff_cold | 342.2 | 319.0 | 1.07 |
-| sf_cold | 511.1 | 326.1 | 1.57 |
+| corner | pull-up (Ω) | pull-down (Ω) | ratio | off pull-up leakage (pA) |
+|---|---|---|---|---|
+| tt | 403.7 | 397.3 | 1.02 | 2.1 |
+| ss_cold | 478.7 | 458.7 | 1.04 | 2.0 |
+| ss_hot | 483.6 | 505.9 | 0.96 | 3.2 |
+| ff_cold | 342.2 | 319.0 | 1.07 | 2.1 |
+| sf_cold | 511.1 | 326.1 | 1.57 | 2.1 |
 
 The output pfet is a low-threshold device, because it has only 1.0 V of gate
-drive. The two sides match within 7 % at four corners. At sf_cold, which slows
+drive. Its gate is driven from an inverter on VDD, so when off it sits at
+VGS = VDD − VREF, 0.62 to 0.98 V. With its gate at VREF, as first built, each
+off pull-up leaked 15 nA at tt and 5.9 µA at fs, 1.62 V and 85 °C, which set
+the power-down current and bowed the INL at that corner through the
+reference's 10 Ω (design notes, "Pull-up leakage"). The two sides match within 7 % at four corners. At sf_cold, which slows
 the pfet and speeds the nfet, the pull-up is 1.57 times the pull-down (185 Ω,
 0.12 % of a 2R leg). This is listed in signoff/pending.
 
@@ -206,7 +248,7 @@ to build/function_tt.png:
 
 The tests build the decoder netlist and the layout, run the measurement
 scripts' tests and run `signoff run` on every configuration in signoff/, with
-JOBS set to the machine's core count (32 minutes on two cores in the run
+JOBS set to the machine's core count (62.9 minutes on two cores in the run
 named under Results). `.ci/run` prints the user plus system CPU of `make test`
 in core-minutes at its end, shared out by bench. The project's budget is 60
 minutes on two cores:
@@ -214,8 +256,8 @@ minutes on two cores:
     make test
 
 `make layout` draws the core, `make layout-png` redraws its picture, and
-`make drivers` prints the leg driver's pull-up and pull-down resistance at the
-five corners of the lock (the bench has no row, so `signoff run` leaves it
+`make drivers` prints the leg driver's pull-up and pull-down resistance and its
+off pull-up's leakage at the five corners of the lock (the bench has no row, so `signoff run` leaves it
 out).
 
 `make sine` drives dac_core on the extracted ladder and the model with the same
@@ -230,10 +272,14 @@ decoder_flow bench does. `make datasheet-plots` runs the linearity, step, loop,
 noise and model benches at tt with nominal devices and redraws the datasheet's
 curves in doc/.
 
-`make crossings` runs the loop, step, startup, linearity and function benches
-once at the corners that the supply and temperature ranges allow beyond the
-five of the lock (crossings/crossings.toml). It is not part of CI, and its
-results are kept in doc/design_notes.rst.
+`make crossings` runs the loop, step, startup, powerdown, linearity and
+function benches once with nominal devices at the corners that the supply and
+temperature ranges allow beyond the five of the lock (crossings/crossings.toml),
+ff at 1.98 V and 85 °C among them, where the power-down current is largest.
+It also runs the inl_bow bench there, which repeats the nominal linearity
+sweep with the OTA made ideal, the drivers matched, the pull-ups' leakage cut
+and the reference's 10 Ω removed, one at a time. It is not part of CI, and
+its results are kept in doc/design_notes.rst.
 
 ## Tools
 
@@ -256,6 +302,6 @@ of the other tools is missing.
 | doc/datasheet.rst | the datasheet: pins, electrical table per corner, curves, noise, drivers, adaptation to a 1.8 V process |
 | doc/design_review.rst | faults found in the plan, with their fixes and the runs that cover them |
 | doc/design_notes.rst | design failures met while building, with cause and fix, and the crossings |
-| doc/function_tt.png | the function bench at typical, from `make main` on a clean clone of commit fba6591 |
+| doc/function_tt.png | the function bench at typical, from `make main` on a clean clone of commit 1955734 |
 | doc/ladder_layout.png | the drawn core, from `make layout-png` |
 | doc/linearity_tt.png, doc/step_tt.png, doc/loop_tt.png, doc/spectrum_tt.png | the datasheet's curves at tt, from `make datasheet-plots` |
