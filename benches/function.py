@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from wavetable import BenchDataError, load_bench_table
+from wavetable import BenchDataError, load_bench_table, window_mean
 
 BITS = 10
 FULL_SCALE = 2**BITS - 1
@@ -24,13 +24,6 @@ def rising_edges(time, signal, threshold):
     index = np.nonzero(below & above)[0]
     fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def window_mean(time, signal, start, stop):
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, signal)
-    return np.trapezoid(values, grid) / (stop - start)
 
 
 def analyse(table):

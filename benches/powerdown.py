@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from wavetable import BenchDataError, last_exit, load_bench_table
+from wavetable import BenchDataError, last_exit, load_bench_table, window_mean
 
 BITS = 10
 TOLERANCE_LSB = 0.5
@@ -20,13 +20,6 @@ FINAL_WINDOW = 2e-6
 WAKE_OUTPUT_PER_VREF = 1.4
 OUTPUT_MARGIN = 0.05
 COLUMNS = ["time", "v(out)", "v(pd)", "v(vdd)", "v(vref_source)", "i(vvdd)", "i(vvref)"]
-
-
-def window_mean(time, signal, start, stop):
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, signal)
-    return np.trapezoid(values, grid) / (stop - start)
 
 
 def falling_edge(time, pd, threshold):

@@ -50,6 +50,14 @@ def load_bench_table(argv, data_file, columns, usage, scale="time"):
     return read_table(path, columns, scale)
 
 
+def window_mean(time, signal, start, stop):
+    """The mean of signal from start to stop, trapezoidal over the samples and the two ends."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, signal)
+    return np.trapezoid(values, grid) / (stop - start)
+
+
 def last_exit(time, value, final, tolerance, start, stop, final_window):
     """The instant value last leaves final +- tolerance after start, and whether it settled.
 
