@@ -614,13 +614,29 @@ pd left open in the testbenches
    outputs). Every instance now ties pd, and the reset test takes pd from its
    command line and stops when it is not given.
 
+Termination's input under the VDD strap
+   The VDD strap that the new drivers need runs along the bottom edge of the
+   driver row, where the termination driver's input was tied to vss through a
+   via below its cell. That via would have landed on the VDD strap and tied
+   the termination's leg high. The input is now tied to the vss strap inside
+   its cell, and LVS matches 205 devices and 28 ports.
+
+Power-down current read as a missing unit prefix
+   signoff refuses a figure below a thousandth of its limit as one that seems
+   to lack its unit's prefix. With the pull-up's gate at VDD the current is
+   0.0009 µA at ss_cold and 0.0013 µA at tt against the row's 1 µA, so the
+   ss_cold run was refused. The current is a true figure, so the powerdown
+   bench lists it in as_printed, and the row keeps its limit.
+
 The model's decay began a nanosecond early
    When pd moved on a whole nanosecond, the model's update could run before
    the process that notes the time of the change, so the decay began 1 ns
    early. The update now reads copies made by the processes that note the
    changes. A first form of the pd logic also slowed the model's sine of
    4160 updates from 17 to 24 s. A flag now skips the search for changes
-   when no input has moved.
+   when no input has moved. Icarus refused a table of rst_n and pd overlap
+   orders as an unpacked array parameter, so the testbench builds it in a
+   function instead.
 
 Run time
 --------
