@@ -490,7 +490,8 @@ Offset spread doubled by the degeneration
    to 0.77 mV, but their gate capacitance put a pole near the crossover, and
    the margin at ss_hot, code 1023, fell to 60.8° and 55.6°, with a larger
    swing at the summing node (64 and 69 mV). The 80/1.2 µm mirror was kept,
-   and the offset row is met with the spread above.
+   and the offset row was taken as met from its 20 seeds a corner, which
+   reach only about 2 σ: 40 seeds did not meet it (the next entry but one).
 
 Noise of the degenerated pair
    The output noise density at midscale and tt rose from 106.6 to 243 nV/√Hz
@@ -504,6 +505,75 @@ Noise of the degenerated pair
    is 49.2 µV rms, 0.05 LSB. A longer mirror load would lower it and was not
    tried, because the mirror's source-gate voltage also sets the systematic
    offset against the output pfet.
+
+Midscale offset beyond ±8 mV at sample 35
+   The offset row over the linearity sweeps' 20 seeds a corner gave −6.74 to
+   +5.90 mV (CI run of commit 1955734), but with 40 seeds, one operating point
+   at code 512 on the extracted ladder (the offset bench, ``signoff sim
+   signoff/dac.toml offset --samples 40`` on commit 6d5301a), sample 35 gave
+   −9.30 mV at tt, −8.93 at ss_cold, −8.06 at ss_hot, −10.28 at ff_cold and
+   −8.79 at sf_cold, with σ of 3.2 to 4.0 mV. The OTA's input offset,
+   v(s) − v(vcm), had σ of 1.63 to 2.04 mV, doubled at out by the loop's
+   noise gain, and vcm 0.28 mV. At tt the degenerated pair's gm is about
+   154 µS (357 µS, with gm·R = 1.3) against the load's 265 µS, so the load's
+   threshold mismatch (σ of the difference 0.85 mV for 80/1.2 µm, from the
+   kit's coefficient of 5.9 mV·µm) reached the input 1.7 times over; the
+   difference of the two 1.41 µm degeneration resistors (σ about 38 Ω, from
+   the kit's body and head coefficients) added about 0.66 mV at 17 µA.
+
+   The fix keeps the pair, the tail and the output stage. Each load pfet has
+   about 5.3 kΩ of res_high_po in its source (gm·R = 1.4), which divides the
+   load's share by 2.4 for a drop of 94 mV at tt; the pair's resistors are
+   2.85 µm wide for the same 3.7 kΩ. The degeneration lowers the mirror node
+   but not first, whose level the drive pfet sets, so a third resistor of
+   the same size lowers the drain of xm_inp and a fourth lifts the drain of
+   xm_load_a, and both halves of the pair and of the load see equal drain
+   voltages. Cc rose from 1.5 to 1.8 pF. The runs below are ``signoff sim``
+   on working copies of commit 6d5301a with the OTA changed as named, offset
+   with 40 seeds at the five corners and loop with nominal devices.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - OTA
+        - offset at out, σ and worst over the corners
+        - least margin (sf_cold, code 1023)
+      * - 6d5301a
+        - 3.2 to 4.0 mV, −10.28 mV
+        - 68.7°
+      * - 7.5 kΩ loads, Cc 1.5 pF, no levellers
+        - 1.38 mV at tt and 1.41 at ff_cold, +5.21 mV
+        - 57.0°
+      * - the same with Cc 1.8 pF
+        - nominal devices alone +2.1 to +3.9 mV
+        - 65.9°
+      * - 7.5 kΩ loads with levellers, Cc 1.8 pF
+        - 1.40 to 1.52 mV, +5.07 mV
+        - 64.1°
+      * - 3.5 kΩ loads of 100/1.5 µm with levellers, Cc 1.8 pF
+        - 1.63 to 1.75 mV, −4.66 mV
+        - 70.4°
+      * - 5.3 kΩ loads with levellers, Cc 1.8 pF (taken)
+        - 1.62 to 1.70 mV, −4.43 mV
+        - 69.6°
+      * - the same with Cc 1.5 and 1.65 pF
+        -
+        - 59.9° and 65.0°
+
+   With 7.5 kΩ and no levellers the pair's drains sat 0.16 V apart at
+   ss_cold and the nominal offset was +2.1 to +3.9 mV; the levellers take
+   1.2 to 1.5 mV off it at out (5.3 kΩ loads, nominal devices: +0.13 to
+   +0.68 mV with them, +1.36 to +2.13 mV without). The degeneration puts the
+   mirror's pole near the crossover, which is why the margin fell and why Cc
+   rose. The design taken gave −4.22 and −4.43 mV at worst over 80 seeds at
+   tt and ff_cold (σ 1.66 and 1.69 mV). It leaves the pair 0.154 V of drain
+   to source voltage at sf_cold, its least. In the same working copy the
+   full-scale step at ss_hot settled in 703 ns (671 ns before), start-up,
+   wake and power (0.5503 mW at tt) stayed as they were, and the output
+   noise at midscale and tt fell from 242.9 to 104.9 nV/√Hz at 1 kHz and
+   from 49.1 to 38.8 µV rms from 10 Hz to 500 kHz, because the degenerated
+   load's noise current is smaller (noise bench on the working copy and on
+   commit 6d5301a).
 
 Loop bench with Cf on the wrong side of the break
    With Cf's far plate on the amplifier's side of the loop bench's break, the
