@@ -102,7 +102,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below is from the CI run of 26 December 2026 on a clean clone of
-commit 1955734 (``.ci/run`` pinned to two cores, which runs ``signoff run`` on
+commit e962ca0 (``.ci/run`` pinned to two cores, which runs ``signoff run`` on
 both configurations). In that run the ladder, with its drivers, Rf and divider, is
 simulated from its layout extraction with wire resistance, and the OTA, the bias
 and the decoder from their schematic and gate netlists. This is marked
@@ -137,8 +137,9 @@ and the decoder from their schematic and gate netlists. This is marked
      - 1.62 V, 0 °C
      - typical
 
-The mismatch rows run 20 fixed seeds at each corner, 100 sweeps in all, and
-each cell gives the extremes over the 20 seeds of its corner. An empty cell
+The linearity rows run 20 fixed seeds at each corner, 100 sweeps in all, and
+the offset bench 40 seeds at each corner, one operating point at code 512 a
+seed. Each cell gives the extremes over the seeds of its corner. An empty cell
 marks a corner where the row does not run. The model rows compare the
 real-number model, with its parameters from block simulations of the same
 corner, with a clocked transistor run of dac_core (the ladder, OTA and bias)
@@ -166,27 +167,43 @@ driven by the register's 21 lines over the function bench's 64 codes.
      - extracted
    * - end-point INL, under mismatch, min / max (LSB)
      - ±1.5
-     - −0.356 / +0.675
-     - −0.363 / +0.665
-     - −0.367 / +0.661
-     - −0.345 / +0.694
-     - −0.350 / +0.664
+     - −0.363 / +0.668
+     - −0.371 / +0.656
+     - −0.375 / +0.653
+     - −0.350 / +0.688
+     - −0.372 / +0.641
      - extracted
    * - end-point INL, stretch, min / max (LSB)
      - ±0.75
-     - −0.356 / +0.675
-     - −0.363 / +0.665
-     - −0.367 / +0.661
-     - −0.345 / +0.694
-     - −0.350 / +0.664
+     - −0.363 / +0.668
+     - −0.371 / +0.656
+     - −0.375 / +0.653
+     - −0.350 / +0.688
+     - −0.372 / +0.641
      - extracted
-   * - midscale offset from 0.9 V, before trim, under mismatch, min / max (mV)
+   * - midscale offset from 0.9 V, before trim, the linearity sweeps' 20 seeds, min / max (mV)
      - ±8
-     - −6.19 / +5.21
-     - −6.08 / +4.82
-     - −5.39 / +4.36
-     - −6.74 / +5.90
-     - −5.90 / +5.14
+     - −4.21 / +2.49
+     - −3.93 / +2.48
+     - −3.82 / +2.59
+     - −4.56 / +2.44
+     - −3.48 / +3.07
+     - extracted
+   * - midscale offset from 0.9 V, before trim, 40 seeds, min / max (mV)
+     - ±8
+     - −4.21 / +3.99
+     - −3.93 / +3.93
+     - −3.82 / +4.06
+     - −4.55 / +3.99
+     - −3.47 / +4.52
+     - extracted
+   * - σ of that offset over its 40 seeds (mV)
+     -
+     - 1.62
+     - 1.59
+     - 1.58
+     - 1.66
+     - 1.62
      - extracted
    * - largest DNL magnitude, nominal devices, ladder configuration (LSB)
      - ≤ 0.8
@@ -198,43 +215,43 @@ driven by the register's 21 lines over the function bench's 64 codes.
      - extracted
    * - full-scale settling to 0.5 LSB, slower of rise and fall (ns)
      - ≤ 800
-     - 507
-     - 639
-     - 671
-     - 379
-     - 503
+     - 528
+     - 667
+     - 703
+     - 393
+     - 518
      - extracted
    * - settling, rising / falling output (ns)
      -
-     - 507 / 498
-     - 639 / 621
-     - 671 / 651
-     - 379 / 374
-     - 503 / 486
+     - 528 / 518
+     - 667 / 645
+     - 703 / 679
+     - 393 / 388
+     - 518 / 507
      - extracted
    * - phase margin, worst of codes 0, 512, 1023 (°)
      - ≥ 55
-     - 71.5
-     - 72.2
-     - 71.3
-     - 70.4
-     - 68.7
+     - 76.3
+     - 76.3
+     - 76.1
+     - 75.0
+     - 69.6
      - extracted
    * - loop crossover, codes 0 to 1023 (MHz)
      -
-     - 9.4 to 10.3
-     - 7.1 to 7.8
-     - 6.3 to 6.9
-     - 13.3 to 14.4
-     - 8.8 to 9.6
+     - 7.8 to 8.3
+     - 5.8 to 6.2
+     - 5.2 to 5.6
+     - 11.0 to 11.7
+     - 6.9 to 7.2
      - extracted
    * - start-up from the end of the supply ramp to 0.5 LSB (µs)
      - ≤ 20
-     - 0.209
-     - 0.282
-     - 0.307
-     - 0.143
-     - 0.209
+     - 0.215
+     - 0.291
+     - 0.317
+     - 0.147
+     - 0.214
      - extracted
    * - function at typical, codes over 1.5 LSB from the end-point line
      - 0
@@ -262,27 +279,27 @@ driven by the register's 21 lines over the function bench's 64 codes.
      - extracted
    * - model's settled output against the transistors, 64 codes (LSB)
      - ≤ 1
-     - 0.100
-     - 0.060
-     - 0.087
-     - 0.116
-     - 0.100
+     - 0.091
+     - 0.092
+     - 0.143
+     - 0.113
+     - 0.081
      - model and extracted
    * - SFDR, 100 kHz full-scale sine at 1 MS/s, stretch (dBc)
      - ≥ 66
-     - 73.3
-     - 71.5
-     - 74.5
-     - 72.6
-     - 71.5
+     - 73.2
+     - 71.4
+     - 74.2
+     - 72.4
+     - 74.7
      - model
    * - SFDR of the transistor sine bench, no row (dBc)
      -
-     - 72.0
-     - 73.0
+     - 73.2
+     - 74.0
      - 74.7
-     - 73.5
-     - 69.9
+     - 73.4
+     - 74.8
      - extracted, make sine
    * - decoder testbench failures
      - 0
@@ -334,19 +351,19 @@ driven by the register's 21 lines over the function bench's 64 codes.
      - extracted
    * - wake time, pd falling to 0.5 LSB of code 0's output (µs)
      - ≤ 5
-     - 1.003
-     - 1.304
-     - 1.299
-     - 0.749
-     - 1.092
+     - 1.040
+     - 1.354
+     - 1.344
+     - 0.771
+     - 1.120
      - extracted
 
 The largest deviation from the end-point line in the function bench was
-0.230 LSB at tt and 0.250 LSB over all five corners. The transistor sine
+0.225 LSB at tt and 0.246 LSB over all five corners. The transistor sine
 bench has no row and runs outside CI; its figures are from ``make sine``, run
-of 26 December 2026 on a clean clone of commit 1955734 (see "Spectrum of a
-full-scale sine"). The power-down rows are the project's own, beyond the
-specification. Power is a row at tt only,
+of 26 December 2026 on a clean clone of commit e962ca0 (see "Spectrum of a
+full-scale sine"). The power-down rows and the 40-seed offset row are the
+project's own, beyond the specification. Power is a row at tt only,
 and the figures in parentheses are printed by the same function bench at the
 other corners, as the power-down current is by the powerdown bench. The decoder rows run once, because logic simulation has no
 analog corner and the flow times its own slow and fast corners.
@@ -356,31 +373,31 @@ Curves
 
 The curves below are from ``signoff sim`` runs of 26 December 2026 at tt with
 nominal devices, the runs of ``make datasheet-plots`` on a clean clone of
-commit 1955734. Like the CI run, they simulate the extracted ladder with the
+commit e962ca0. Like the CI run, they simulate the extracted ladder with the
 schematic OTA and bias.
 
 .. figure:: linearity_tt.png
 
    DNL and end-point INL against code, extracted, tt, nominal devices
    (``signoff sim signoff/dac.toml linearity --corner tt --samples 0``). DNL is
-   −0.167 to +0.068 LSB, INL −0.093 to +0.233 LSB, the midscale offset
-   −0.01 mV and the gain error −0.33 %. The deepest DNL steps fall at the
+   −0.167 to +0.068 LSB, INL −0.096 to +0.228 LSB, the midscale offset
+   +0.23 mV and the gain error −0.32 %. The deepest DNL steps fall at the
    segment boundaries, every 64 codes.
 
 .. figure:: step_tt.png
 
    Full-scale step into the MIM load, code 0 to 1023 at 200 ns and back at
    2.2 µs, extracted, tt (``signoff sim signoff/dac.toml step --corner tt``).
-   The output settles to 0.5 LSB in 498 ns falling and 507 ns rising, and
-   its fastest rate is 5.8 V/µs falling and 5.6 V/µs rising. With Cf across
-   Rf the step is close to first order, with a time constant of about 81 ns.
+   The output settles to 0.5 LSB in 518 ns falling and 528 ns rising, and
+   its fastest rate is 5.6 V/µs falling and 5.4 V/µs rising. With Cf across
+   Rf the step is close to first order, with a time constant of about 86 ns.
 
 .. figure:: loop_tt.png
 
    Loop gain at the OTA output in the closed DAC loop at code 1023, extracted,
    tt (``signoff sim signoff/dac.toml loop --corner tt --at code=1023``). The
-   loop gain is 64.0 dB at 10 Hz and crosses 0 dB at 9.36 MHz with a phase
-   margin of 71.5°. The loaded open-loop gain is 70.0 dB.
+   loop gain is 65.8 dB at 10 Hz and crosses 0 dB at 7.76 MHz with a phase
+   margin of 76.3°. The loaded open-loop gain is 71.8 dB.
 
 .. figure:: spectrum_tt.png
 
@@ -388,10 +405,10 @@ schematic OTA and bias.
    cycles in 4096 updates at 1 MS/s (99.85 kHz), sampled 16 times an update,
    model, tt, parameters from the block simulations of the same run
    (``signoff sim signoff/dac.toml model --corner tt``). The largest spur is
-   the second harmonic at −73.3 dBc, the third is at −82.1 dBc, so the SFDR
-   is 73.3 dBc against the stretch row's 66 dBc. The model's time constant
-   at tt is 81.3 ns rising and 80.7 ns falling at midscale and changes by
-   about 0.5 ns a volt across the swing, and the bits
+   the second harmonic at −73.2 dBc, the third is at −82.0 dBc, so the SFDR
+   is 73.2 dBc against the stretch row's 66 dBc. The model's time constant
+   at tt is 86.0 ns rising and 85.3 ns falling at midscale and changes by
+   about 0.55 ns a volt across the swing, and the bits
    reach the output 1.7 ns after the segment lines (the run's parameter
    file).
 
@@ -410,7 +427,7 @@ The transistor sine bench drives dac_core (the extracted ladder with the
 schematic OTA and bias) by the register's 21 lines with a full-scale sine of
 51 cycles in 512 updates at 1 MS/s (99.6 kHz), and the model with the same
 lines, and counts spurs up to 500 kHz. The figures are from ``make sine``,
-run of 26 December 2026 on a clean clone of commit 1955734, nominal devices.
+run of 26 December 2026 on a clean clone of commit e962ca0, nominal devices.
 The record's ideal codes alone put the third harmonic at −87.8 dBc and the
 largest spur at −74.3 dBc, at 232 kHz. The summing node's swing is its
 largest distance from vcm over the record.
@@ -425,53 +442,50 @@ largest distance from vcm over the record.
      - h4 / h5, transistors (dBc)
      - summing node's swing (mV)
    * - tt
-     - 72.0 / 73.1
-     - −72.0 / −73.1
-     - −87.4 / −90.8
-     - −91.2 / −102.9
-     - 51.0
+     - 73.2 / 73.0
+     - −73.2 / −73.0
+     - −87.7 / −90.3
+     - −91.6 / −101.2
+     - 54.3
    * - ss_cold
-     - 73.0 / 71.3
-     - −73.0 / −71.3
-     - −80.4 / −83.9
-     - −87.5 / −91.7
-     - 52.2
+     - 74.0 / 71.2
+     - −74.0 / −71.2
+     - −81.8 / −83.9
+     - −86.0 / −89.6
+     - 56.5
    * - ss_hot
-     - 74.7 / 74.2
-     - −77.2 / −74.2
-     - −78.7 / −82.3
-     - −88.2 / −87.5
-     - 55.4
+     - 74.7 / 74.0
+     - −75.9 / −74.0
+     - −79.1 / −81.9
+     - −87.8 / −87.0
+     - 59.1
    * - ff_cold
-     - 73.5 / 72.4
-     - −73.5 / −72.4
-     - −91.0 / −98.5
-     - −91.5 / −111.2
-     - 49.3
+     - 73.4 / 72.2
+     - −73.4 / −72.2
+     - −92.0 / −97.1
+     - −91.6 / −110.5
+     - 52.4
    * - sf_cold
-     - 69.9 / 71.3
-     - −69.9 / −71.3
-     - −82.9 / −86.4
-     - −87.8 / −103.5
-     - 54.1
+     - 74.8 / 74.5
+     - −88.5 / −74.5
+     - −86.3 / −98.6
+     - −83.0 / −93.6
+     - 61.4
 
-The second harmonic sets the transistors' SFDR at four corners. At ss_hot the
-largest spur is the codes' own at 232 kHz (−74.7 dBc). The second harmonic
-comes from rising steps whose time constant is 0.7 to 1.8 ns longer than
-falling ones (design notes, "Model's harmonics from the wrong mechanism").
+The second harmonic sets the transistors' SFDR at tt, ss_cold and ff_cold.
+At ss_hot and sf_cold the largest spur is the codes' own at 232 kHz (−74.7
+and −74.8 dBc). The second harmonic comes from rising steps whose time
+constant is 0.5 to 1.3 ns longer than falling ones (the model bench's fits
+in the CI run; design notes, "Model's harmonics from the wrong mechanism").
 Before the feedback capacitor, runs outside the project put the transistors'
 SFDR at the slow corners at 55.8 to 59.4 dBc, set by the third harmonic from
-slewing of the OTA's first stage. That harmonic is now at −78.7 to
-−91.0 dBc. The model's SFDR and second
-harmonic agree with the transistors' within 3 dB at every corner, and the
-stretch row is judged on the model. Its third harmonic is 3.4 to 7.5 dB below
-the transistors', which signoff/pending lists. Against the run of commit
-fba6591 the transistors' SFDR rose by 1.6 to 3.2 dB at tt, ss_cold, ff_cold
-and sf_cold, in their second harmonic. At tt, runs of the same bench on the
-drivers before and after the pull-up's gate moved to VDD gave 70.4 and
-72.0 dBc, so the rise follows the new driver, whose edges are faster and
-whose two output devices barely conduct together. The mechanism has not been
-traced further.
+slewing of the OTA's first stage. That harmonic is now at −79.1 to
+−92.0 dBc. The model's SFDR agrees with the transistors' within 2.8 dB at
+every corner, and the stretch row is judged on the model. Its second
+harmonic agrees within 3 dB at four corners, but at sf_cold the transistors'
+is −88.5 dBc and the model's −74.5 dBc. Its third harmonic is 2.1 to 2.8 dB
+below the transistors' at tt, ss_cold and ss_hot, and 5.1 and 12.3 dB below
+at ff_cold and sf_cold. signoff/pending lists both.
 
 Power-down
 ----------
@@ -507,45 +521,45 @@ measures on dac_core from code 0, and ff at 1.98 V and 85 °C, which is from
      - 1.1
      - 0.1
      - 1.3
-     - 339
-     - 1.003
+     - 349
+     - 1.040
    * - ss_cold
      - 0.8
      - 0.1
      - 0.9
-     - 424
-     - 1.304
+     - 437
+     - 1.354
    * - ss_hot
      - 1.6
      - 0.5
      - 2.1
-     - 438
-     - 1.299
+     - 451
+     - 1.344
    * - ff_cold
      - 1.9
      - 0.1
      - 2.0
-     - 257
-     - 0.749
+     - 266
+     - 0.771
    * - sf_cold
      - 0.8
      - 0.1
      - 1.0
-     - 342
-     - 1.092
+     - 354
+     - 1.120
    * - ff, 1.98 V, 85 °C
      - 12.2
      - 1.2
      - 13.4
      -
-     - 0.741
+     - 0.763
 
 Most of the current is the decoder's leakage from VDD. The leg drivers'
 pull-ups are held at a gate-source voltage of VDD − VREF when off, so they
 leak a few picoamperes each (see "Leg drivers"). The time constant of the
 fall is set by Rf and the branches against the load, Cf and the OTA's output,
-and a single exponential of that time constant lies within 58 mV of the
-transistors' fall at tt. The wake time runs from pd's falling edge to the
+and a single exponential of that time constant lies within 74 mV of the
+transistors' fall at tt (the model bench's decay record in the CI run). The wake time runs from pd's falling edge to the
 output's last exit from 0.5 LSB about its final value with code 0 applied,
 1.4 V, the largest move from 0 V. About half of it is the bias charging the
 OTA's mirror gates, and the output then slews and settles.
@@ -568,7 +582,7 @@ circuit of the linearity bench (ladder with its drivers and divider, OTA and
 bias, code lines through 1 kΩ, VREF through 10 Ω) with the MIM load on out. The
 figures are from ``signoff sim signoff/dac.toml noise --corner tt``, run of
 26 December 2026 by ``make datasheet-plots`` on a clean clone of commit
-1955734, extracted, nominal devices.
+e962ca0, extracted, nominal devices.
 
 .. list-table::
    :header-rows: 1
@@ -577,24 +591,25 @@ figures are from ``signoff sim signoff/dac.toml noise --corner tt``, run of
    * - quantity
      - figure at tt
    * - output noise density at 1 kHz
-     - 242.9 nV/√Hz
+     - 104.9 nV/√Hz
    * - output noise density at 10 kHz
-     - 95.7 nV/√Hz
+     - 60.3 nV/√Hz
    * - output noise density at 100 kHz
-     - 64.8 nV/√Hz
+     - 54.2 nV/√Hz
    * - output noise, 10 Hz to 500 kHz
-     - 49.1 µV rms (0.050 LSB rms)
+     - 38.8 µV rms (0.040 LSB rms)
    * - res_high_po units together, at 10 kHz
-     - 39.6 nV/√Hz (17.1 % of the noise power)
+     - 45.9 nV/√Hz (58.0 % of the noise power)
    * - MOSFETs together, at 10 kHz
-     - 87.1 nV/√Hz
+     - 39.0 nV/√Hz
 
 The OTA's mirror load and input pair give nearly all of the MOSFET share, and
 their flicker noise sets the density below about 10 kHz. The pair's
-degeneration halves its transconductance, so the mirror load reaches the
-output with twice the gain that it had without it: at 10 kHz each half of the
-mirror gives 59 nV/√Hz at out and each half of the pair 17.8 nV/√Hz (design
-notes, "Noise of the degenerated pair"). The reference is an
+degeneration halves its transconductance, so every device after it reaches
+the output with twice the gain; the mirror load's own degeneration cuts its
+noise current. At 10 kHz the two halves of the mirror give 21.0 and
+21.2 nV/√Hz at out and each half of the pair 17.8 nV/√Hz (the noise sources
+of the same run). The reference is an
 ideal source in the bench. Its own noise reaches out with the gain of the
 transfer function, 0.9 at midscale, and adds to these figures.
 
@@ -602,11 +617,13 @@ The poly resistors make noise in this analysis, as a check by hand shows. With
 a unit R of 79.7 kΩ, the network seen from s (2R/16, 9.96 kΩ) and Rf (R/8,
 9.96 kΩ) reach out with a noise gain of 1, and the divider's R/10 (7.97 kΩ) at
 vcm with a gain of 2. Their thermal noise at 27 °C is then
-√(4kT · 51.8 kΩ) = 29.3 nV/√Hz. The two degeneration resistors, the loudest
-units, give 18.8 nV/√Hz each in the analysis, and
-√(29.3² + 2 · 18.8²) = 39.6 nV/√Hz, the figure that the analysis gives for
-its 80 res_high_po units (the ladder's 70, the bias's 7, the OTA's nulling
-resistor and its two degeneration resistors).
+√(4kT · 51.8 kΩ) = 29.3 nV/√Hz. The pair's two degeneration resistors, the
+loudest units, give 18.8 nV/√Hz each in the analysis, the mirror load's two
+16.4 nV/√Hz each, and the two drain levellers, in series with drains whose
+current is set elsewhere, 0.1 nV/√Hz or less. √(29.3² + 2 · 18.8² + 2 · 16.4²)
+= 45.9 nV/√Hz, the figure that the analysis gives for its 84 res_high_po
+units (the ladder's 70, the bias's 7, and the OTA's nulling resistor, pair
+degeneration, load degeneration and drain levellers).
 
 Leg drivers
 -----------
@@ -707,7 +724,7 @@ each figure of the reference design.
      - three stages with a push-pull output buffer, 384 µA of bias
        (section II-A.3), 82 dB and 71° (section II-C.1)
      - two-stage Miller OTA with a class-A output and a degenerated
-       nfet_01v8_lvt pair, about 12 µA of bias, 68.7° worst margin
+       nfet_01v8_lvt pair, about 12 µA of bias, 69.6° worst margin
    * - load and rate
      - 50 pF in parallel with 500 Ω off chip, 4 MHz clock (section I-A,
        Table I)
@@ -715,7 +732,7 @@ each figure of the reference design.
    * - power
      - 73.4 mW for one DAC running, simulated (section II-C.5, Power
        Dissipation)
-     - 0.551 mW at tt
+     - 0.550 mW at tt
    * - resistor layout
      - each R-2R pair in common centroid, the thermometer resistors matched
        together (section II-B.1, Resistor Network)
@@ -750,7 +767,7 @@ Thermometer segmentation of 4 bits
    largest binary-weighted step is 32 LSB and the segment boundaries depend on
    the match of equal legs. The reference keeps 8 binary bits under the
    segments to reach 12 bits (section I-B), and this design keeps 6 for 10
-   bits. Its worst DNL under mismatch is −0.504 LSB (ss_cold, CI run).
+   bits. Its worst DNL under mismatch is −0.431 LSB (ss_cold, CI run).
 
 res_high_po units
    The reference builds its network from 40 kΩ resistors (section II-A.1). Its
@@ -769,15 +786,22 @@ lvt input pair
    is nfet_01v8_lvt, 128/3.2 µm, near weak inversion, with 3.7 kΩ of
    res_high_po in each source, so that its linear range (236 mV at ss_hot)
    holds the summing node's swing on a full-scale sine below a third of it.
-   The degeneration's drop leaves the tail 0.137 V at tt, 0.128 V at ss_cold
+   The degeneration's drop leaves the tail 0.136 V at tt, 0.128 V at ss_cold
    and 0.119 V at ff_cold, the least of the five corners (loop bench, CI run),
-   and the settling and phase margin rows are met at all five.
+   and the settling and phase margin rows are met at all five. The
+   degeneration halves the pair's gm, so the mirror load's threshold
+   mismatch would reach the input 1.7 times over. Each load pfet therefore
+   has 5.3 kΩ of res_high_po in its source, which divides that share by 2.4,
+   and two more resistors of that size give both halves of the pair and of
+   the load equal drain voltages. Over 40 seeds a corner the OTA's input
+   offset has σ of 0.82 to 0.86 mV and the midscale offset at out 1.58 to
+   1.66 mV (offset bench, CI run).
 
 Amplifier and load
    The reference drives 50 pF in parallel with 500 Ω off chip through a
    push-pull buffer. The load here is 10 pF on chip with no resistive part, so
    a class-A nfet sink serves as the output stage, and the whole DAC draws
-   0.551 mW at tt. The sink, 17.5 times the bias, is sized for the
+   0.550 mW at tt. The sink, 17.5 times the bias, is sized for the
    falling slew into the load, Cc and Cf, and for the 30 µA that Rf feeds
    into the output at code 1023.
 

@@ -575,6 +575,17 @@ Midscale offset beyond ±8 mV at sample 35
    load's noise current is smaller (noise bench on the working copy and on
    commit 6d5301a).
 
+   In the CI run of commit e962ca0 on two cores the 40 seeds a corner gave
+   σ of 1.58 to 1.66 mV, −4.55 mV at worst (ff_cold) and +4.52 mV (sf_cold),
+   with every corner's mean within 0.5 mV of zero (+0.48 mV at sf_cold), and
+   the linearity sweeps' 20 seeds −4.56 to +3.07 mV. The least margin is
+   69.6° (sf_cold, code 1023) and the full-scale step settles in 703 ns at
+   ss_hot. The loaded open-loop gain at sf_cold, code 0, is 67.3 dB against
+   68.7 dB on commit 6d5301a (loop bench, nominal devices), because the pair
+   keeps less drain voltage there. ``make crossings`` on a clean clone of the
+   same commit missed no row, with 68.5° at worst (ss_res_low) where the
+   OTA before had 63.5°.
+
 Loop bench with Cf on the wrong side of the break
    With Cf's far plate on the amplifier's side of the loop bench's break, the
    bench read 80 to 81° at a crossover of 2.0 to 2.7 MHz at tt and ff_cold,
@@ -852,7 +863,7 @@ Crossings
 function and inl_bow benches once with nominal devices, on the extracted
 ladder with the schematic OTA, bias and decoder, at seven corners beyond the
 five of the lock (crossings/crossings.toml). The figures below are from its
-run of 26 December 2026 on a clean clone of commit 1955734 (build/crossings/
+run of 26 December 2026 on a clean clone of commit e962ca0 (build/crossings/
 rows.txt and the benches' logs). No row was missed at any of them. ff at
 1.62 V and 85 °C adds fast and hot at low supply, and ff at 1.98 V and 85 °C
 (ff_hot) the corner where the power-down current is largest. The two
@@ -877,91 +888,91 @@ and 85 °C.
      - wake (µs)
    * - fs_hot
      - fs, 1.62 V, 85 °C, typical
-     - 67.7
-     - 68.0 to 70.3
-     - 0.161
-     - 530 / 509
+     - 72.7
+     - 69.5 to 71.9
+     - 0.160
+     - 554 / 531
      - −0.184 / +0.068
-     - −0.107 / +0.243
-     - 0.227
-     - 0.239
+     - −0.110 / +0.238
+     - 0.235
+     - 0.234
      - 6.2
-     - 1.112
+     - 1.151
    * - sf_hot
      - sf, 1.62 V, 85 °C, typical
-     - 68.3
-     - 67.6 to 70.2
+     - 72.3
+     - 68.3 to 71.2
      - 0.199
-     - 528 / 511
+     - 551 / 529
      - −0.162 / +0.065
-     - −0.088 / +0.218
-     - 0.225
-     - 0.213
+     - −0.091 / +0.210
+     - 0.232
+     - 0.205
      - 6.7
-     - 1.039
+     - 1.091
    * - ss_high_supply
      - ss, 1.98 V, 0 °C, high
-     - 78.5
-     - 70.8 to 73.3
+     - 82.5
+     - 72.9 to 75.4
      - 0.099
-     - 631 / 624
+     - 657 / 650
      - −0.169 / +0.062
-     - −0.101 / +0.222
-     - 0.272
-     - 0.216
+     - −0.103 / +0.217
+     - 0.278
+     - 0.212
      - 1.9
-     - 1.146
+     - 1.190
    * - ff_low_supply
      - ff, 1.62 V, 85 °C, low
-     - 64.3
-     - 67.4 to 70.1
+     - 69.1
+     - 68.6 to 71.5
      - 0.189
-     - 401 / 382
+     - 418 / 395
      - −0.177 / +0.075
-     - −0.094 / +0.248
-     - 0.161
-     - 0.245
+     - −0.096 / +0.242
+     - 0.165
+     - 0.240
      - 9.5
-     - 0.860
+     - 0.886
    * - ff_hot
      - ff, 1.98 V, 85 °C, low
-     - 69.1
-     - 69.8 to 71.7
+     - 73.9
+     - 72.2 to 74.0
      - 0.157
-     - 397 / 391
+     - 413 / 406
      - −0.177 / +0.075
-     - −0.097 / +0.251
-     - 0.152
-     - 0.249
+     - −0.099 / +0.245
+     - 0.156
+     - 0.243
      - 13.4
-     - 0.741
+     - 0.763
    * - ff_res_high
      - ff, 1.98 V, 0 °C, high
-     - 79.1
-     - 71.1 to 73.0
-     - 0.128
-     - 647 / 641
+     - 83.3
+     - 73.3 to 75.2
+     - 0.127
+     - 673 / 666
      - −0.129 / +0.058
-     - −0.066 / +0.193
-     - 0.282
-     - 0.192
+     - −0.068 / +0.188
+     - 0.289
+     - 0.187
      - 2.0
-     - 1.147
+     - 1.185
    * - ss_res_low
      - ss, 1.62 V, 85 °C, low
-     - 63.5
-     - 67.6 to 70.3
-     - 0.160
-     - 390 / 368
-     - −0.226 / +0.080
-     - −0.136 / +0.283
+     - 68.5
+     - 68.8 to 71.6
      - 0.159
-     - 0.275
+     - 408 / 381
+     - −0.226 / +0.080
+     - −0.139 / +0.277
+     - 0.163
+     - 0.270
      - 2.1
-     - 0.878
+     - 0.910
 
-The lowest margins, 63.5° and 64.3°, are at code 1023 with low passives at
-1.62 V and 85 °C, where the crossover is highest (9.4 and 9.6 MHz). The
+The lowest margins, 68.5° and 69.1°, are at code 1023 with low passives at
+1.62 V and 85 °C (crossover 7.8 and 8.0 MHz). The
 open-loop gain falls below 70 dB at the ends of the swing at every corner at
 1.62 V and 85 °C, as it does at the slow corners of the lock. The tail keeps
 the least voltage, 0.099 V, at ss_high_supply, where the degeneration's drop
@@ -985,8 +996,7 @@ The bow at fs_hot
    bits, and their current through the reference's 10 Ω bowed the curve in
    a sawtooth within each 64 codes (0.50 LSB at code 63 against 0.06 LSB at
    code 64). The OTA worked slightly against it and the ratio added about
-   0.01 LSB. With the pull-up's gate at VDD the same run of commit 1955734
-   gives:
+   0.01 LSB. With the pull-up's gate at VDD the run named above gives:
 
    .. list-table::
       :header-rows: 1
@@ -998,29 +1008,29 @@ The bow at fs_hot
         - no leakage
         - ideal reference
       * - fs_hot
-        - −0.107 / +0.243
+        - −0.110 / +0.238
         - −0.121 / +0.225
-        - −0.115 / +0.245
-        - −0.107 / +0.243
-        - −0.109 / +0.125
+        - −0.117 / +0.239
+        - −0.110 / +0.238
+        - −0.112 / +0.124
       * - sf_hot
-        - −0.088 / +0.218
+        - −0.091 / +0.210
         - −0.100 / +0.203
-        - −0.081 / +0.216
-        - −0.088 / +0.218
-        - −0.090 / +0.103
+        - −0.084 / +0.208
+        - −0.091 / +0.210
+        - −0.093 / +0.100
       * - ff_hot
-        - −0.097 / +0.251
+        - −0.099 / +0.245
         - −0.106 / +0.232
-        - −0.097 / +0.251
-        - −0.097 / +0.251
-        - −0.099 / +0.116
+        - −0.099 / +0.245
+        - −0.099 / +0.245
+        - −0.102 / +0.114
       * - ss_res_low
-        - −0.136 / +0.283
+        - −0.139 / +0.277
         - −0.150 / +0.269
-        - −0.138 / +0.283
-        - −0.136 / +0.283
-        - −0.139 / +0.153
+        - −0.141 / +0.278
+        - −0.139 / +0.277
+        - −0.141 / +0.152
 
    Every corner now bows positive. About half of the bow is the legs' own
    code-dependent current through the reference's 10 Ω, and most of the

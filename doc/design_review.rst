@@ -38,10 +38,11 @@ First review
        loop bench
      - Tail 0.198 V at ss_cold, the lowest of the five corners. Settling
        473 ns at ss_cold, margin at least 69.8° there. For a purer sine (N1)
-       the pair got 3.7 kΩ of degeneration a side, a 36 µA tail and a
-       1.5 pF Cc. Its tail keeps 0.128 V at ss_cold and 0.119 V at ff_cold,
-       now the lowest of the five corners, and settling is 640 ns at ss_cold
-       with a margin of at least 72.3° there (CI run of commit fba6591).
+       the pair got 3.7 kΩ of degeneration a side and a 36 µA tail, and with
+       the degenerated mirror of R9 Cc is 1.8 pF. Its tail keeps 0.128 V at
+       ss_cold and 0.119 V at ff_cold, now the lowest of the five corners,
+       and settling is 667 ns at ss_cold with a margin of at least 76.3°
+       there (CI run of commit e962ca0).
    * - R3
      - With a 100 µA sink the output pfet keeps too little current at code
        1023 at ss_hot, and the margin falls to 50 to 54°.
@@ -51,7 +52,7 @@ First review
      - row phase_margin at codes 0, 512 and 1023, every corner
      - Worst 66.4° (ff_cold, code 1023). ss_hot code 1023 gives 69.6°.
        With the OTA of N1 the sink is 17.5 times the bias, and the worst
-       margin is 68.7° (sf_cold, CI run of commit fba6591).
+       margin is 69.6° (sf_cold, CI run of commit e962ca0).
    * - R4
      - The falling step at ss_hot is slew-limited by the sink, and the
        settling budget counted too few time constants.
@@ -60,8 +61,8 @@ First review
      - row settling, rising and falling printed apart
      - Worst 493 ns falling at ss_hot (457.6 ns rising), against 800 ns.
        With Cf across Rf (N1) every step is first order with τ ≈ Rf·Cf, and
-       the worst is 671 ns rising at ss_hot (651 ns falling, CI run of
-       commit fba6591).
+       the worst is 703 ns rising at ss_hot (679 ns falling, CI run of
+       commit e962ca0).
    * - R5
      - A 168 kΩ divider cannot clear the pair's charge from vcm before 800 ns,
        and a capacitor large enough to hide it slows start-up.
@@ -95,6 +96,13 @@ First review
      - rows dnl_low, dnl_high, inl_low, inl_high
      - DNL −0.472 to +0.148 LSB and INL −0.355 to +0.664 LSB over all
        corners and seeds.
+   * - R9
+     - The σ 2.3 mV budget predates the pair's degeneration, which halves
+       its gm; 40 seeds gave −10.28 mV.
+     - serious
+     - Degenerated mirror (5.3 kΩ), levelled drains, Cc 1.8 pF.
+     - row offset_midscale
+     - Met, −4.55 to +4.52 mV (CI run of commit e962ca0).
 
 Second review
 -------------
@@ -133,10 +141,10 @@ Second review
      - ff at 1.62 V and 85 °C is a crossing. High resistance and capacitance
        run with ff at 1.98 V and 0 °C, low with ss at 1.62 V and 85 °C.
      - ``make crossings`` (corners ff_low_supply, ff_res_high, ss_res_low)
-     - No row missed. Phase margin 63.6° at ss_res_low and 64.3° at
-       ff_low_supply (code 1023), open-loop gain down to 67.5 dB, with the
-       OTA of N1 (``make crossings`` on commit fba6591). Figures in the
-       design notes.
+     - No row missed. Phase margin 68.5° at ss_res_low and 69.1° at
+       ff_low_supply (code 1023), open-loop gain down to 68.3 dB (sf_hot),
+       with the OTA of N1 and R9 (``make crossings`` on commit e962ca0).
+       Figures in the design notes.
 
 Review of the layout, model and logic plan
 ------------------------------------------
@@ -234,14 +242,15 @@ open.
      - The summing node's swing, the output's slew and the full-scale settling
        are solved together at ss_hot and ss_cold before the OTA is changed.
      - transistor sine bench at ss_hot and ss_cold, row settling
-     - Met with Cf of 5.5 pF (τ about 82 ns at ss_hot), Cc of 1.5 pF and
-       3.7 kΩ of degeneration a side (design notes, "Sine purity"). At
-       ss_hot and ss_cold the summing node swings 55.3 and 52.1 mV against
-       a third of the pair's linear range, 79 and 69 mV, stage 1 slews at
-       15.6 and 14.8 V/µs against the 3.8 and 4.0 V/µs asked, and the
-       full-scale step settles in 671 and 640 ns (``make sine`` and the CI
-       run of commit fba6591). The transistors' SFDR is 74.7 dBc at ss_hot
-       and 69.8 dBc at ss_cold, 67.8 dBc or more at the five corners. With
+     - Met with Cf of 5.5 pF and 3.7 kΩ of degeneration a side (design
+       notes, "Sine purity"), and Cc of 1.8 pF since R9. At ss_hot and
+       ss_cold the summing node swings 59.1 and 56.5 mV against a third of
+       the pair's linear range, 79 and 69 mV, stage 1 slews at about 13.0
+       and 12.3 V/µs (the figures taken with 1.5 pF, 15.6 and 14.8 V/µs,
+       scaled by 1.5/1.8) against the 3.8 and 4.0 V/µs asked, and the
+       full-scale step settles in 703 and 667 ns (``make sine`` and the CI
+       run of commit e962ca0). The transistors' SFDR is 74.7 dBc at ss_hot
+       and 74.0 dBc at ss_cold, 73.2 dBc or more at the five corners. With
        the first OTA, runs outside the project gave 55.8 to 59.4 dBc at the
        slow corners.
    * - N2
@@ -252,10 +261,10 @@ open.
      - Cf gets its own OTA port (fb), tied to out in dac_core and to the load
        side of the break in the loop bench.
      - row phase_margin, the Miller capacitor fault
-     - Met. With fb on the load side the loop bench reads 68.7° or more at
-       crossovers of 6.3 to 14.4 MHz at the five corners, and the Miller
-       capacitor fault is caught with Cf present (margin −23.3° to −36.1° at the 15 points), CI run
-       of commit fba6591. With Cf on the amplifier's side the bench had read
+     - Met. With fb on the load side the loop bench reads 69.6° or more at
+       crossovers of 5.2 to 11.7 MHz at the five corners, and the Miller
+       capacitor fault is caught with Cf present (margin −28.8° to −41.9° at
+       the 15 points), CI run of commit e962ca0. With Cf on the amplifier's side the bench had read
        80 to 81° at 2.0 to 2.7 MHz (design notes).
    * - N3
      - Lines gated by pd after the register would be timed against the
@@ -321,11 +330,12 @@ open.
      - transistor sine bench and model bench at the five corners
      - Partly met. The model's time constant is a quadratic in the level for
        each direction, its slew a tanh, and the bits lag the segment lines.
-       Its SFDR and second harmonic are within 3 dB of the transistor sine
-       bench at the five corners, its third harmonic 3.3 to 7.3 dB low
-       (``make sine`` on commit fba6591), which signoff/pending lists. The
-       stretch row sfdr is met: the model gives 69.1 to 73.1 dBc in the CI
-       run of commit fba6591.
+       Its SFDR is within 2.8 dB of the transistor sine bench at the five
+       corners and its second harmonic within 3 dB at four (at sf_cold
+       −74.5 dBc against the transistors' −88.5 dBc), its third harmonic
+       2.1 to 12.3 dB low (``make sine`` on commit e962ca0), which
+       signoff/pending lists. The stretch row sfdr is met: the model gives
+       71.4 to 74.7 dBc in the CI run of commit e962ca0.
    * - m1
      - ff_cold is the fast corner that leaks least, so the power-down current
        at tt and the lock's corners would hide the largest leakage.
@@ -333,7 +343,7 @@ open.
      - The power-down current is shown at ff, 1.98 V and 85 °C too.
      - ``make crossings`` (corner ff_hot)
      - Shown. 13.4 nA at ff_hot, 12.2 nA of it the decoder's from VDD, against
-       1.3 nA at tt (``make crossings`` and the CI run of commit 1955734).
+       1.3 nA at tt (``make crossings`` and the CI run of commit e962ca0).
        With the drivers' pull-ups at a gate-source voltage of 0 V when off,
        as first built, it was 60.7 µA there and 1.04 µA at ff_cold; their
        gates are now driven from VDD (design notes, "Pull-up leakage").
@@ -344,9 +354,9 @@ open.
      - The wake time starts from 0 V, and the datasheet and the model say so.
      - row wake_time, the model's pd input
      - Met. Out rests within 0.01 mV of 0 V in power-down at the five
-       corners, the wake to 0.5 LSB of code 0 takes 0.749 to 1.304 µs, and
+       corners, the wake to 0.5 LSB of code 0 takes 0.771 to 1.354 µs, and
        the model falls to 0 V with the time constant that the model bench
-       measures, 257 to 438 ns (CI run of commit 1955734).
+       measures, 266 to 451 ns (CI run of commit e962ca0).
    * - m3
      - Two divider switches of opposite types track neither over the sf and
        fs corners nor over supply.

@@ -53,7 +53,7 @@ their schematic and gate netlists.
 | circuits/leg_driver.spice | leg_driver | output inverter on vref with a low-threshold pfet, about 400 Ω each side at tt; the pull-down's pre-driver on vref and the pull-up's on vdd, so the pull-up is held hard off; drawn by layout/leg_driver.tcl |
 | circuits/vcm_divider.spice | vcm_divider | 7 units over 3 units, 3.6 pF MIM decoupling, a 120 µm nfet in the lower arm that cuts the divider in power-down |
 | circuits/ladder.spice | ladder | 22 drivers, 15 segment legs, 6-bit R-2R with its 2R termination, Rf of 8 units, divider with its switch, 2 dummies, drawn by layout/ladder.tcl |
-| circuits/ota.spice | ota | lvt pair 128/3.2 µm near weak inversion with 3.7 kΩ of degeneration a side and a 36 µA tail, pfet mirror, pfet common source, class-A sink, 1.5 pF Miller capacitor with a 4.5 kΩ nulling resistor, 5.5 pF feedback capacitor Cf from the summing node to its own port fb, a clamp that holds the output stage off in power-down |
+| circuits/ota.spice | ota | lvt pair 128/3.2 µm near weak inversion with 3.7 kΩ of degeneration a side and a 36 µA tail, pfet mirror with 5.3 kΩ of degeneration a side and two resistors that level the drains, pfet common source, class-A sink, 1.8 pF Miller capacitor with a 4.5 kΩ nulling resistor, 5.5 pF feedback capacitor Cf from the summing node to its own port fb, a clamp that holds the output stage off in power-down |
 | circuits/bias.spice | bias | res_high_po from vdd into a diode nfet, mirrored to about 12 µA, with the power-down inverter (pd to pd_n), a switch in the resistor string and clamps on every mirror |
 | circuits/dac.spice | dac, dac_core | dac is the decoder netlist beside dac_core, which holds the ladder, ota and bias with the register's 21 lines and pd as ports |
 | rtl/decoder.sv | decoder | thermometer decoder of code[9:6], the 21-flop output register, and pd gating of every line |
@@ -103,75 +103,79 @@ bench of both configurations. `make layout-png` draws doc/ladder_layout.png.
 The ladder is drawn and every bench simulates its extraction with wire
 resistance, with the OTA, the bias and the decoder from their schematic and
 gate netlists. The figures below are from the CI run of 26 December 2026 on a
-clean clone of commit 1955734 (`taskset -c 0,1 bash .ci/run` with an empty
+clean clone of commit e962ca0 (`taskset -c 0,1 bash .ci/run` with an empty
 HOME, which calls `make test` and so `signoff run` on both configurations).
 The linearity rows ran 20 fixed seeds at each of the five corners of the
-locked limits (tt, ss_cold, ss_hot, ff_cold, sf_cold), 100 sweeps. The model
+locked limits (tt, ss_cold, ss_hot, ff_cold, sf_cold), 100 sweeps, and the
+midscale offset row offset_midscale 40 seeds at each corner, 200 operating
+points at code 512. The model
 rows come from the real-number model with its parameters from block
 simulations at the same corner, compared with a clocked transistor run of
 dac_core (the ladder, OTA and bias) driven by the register's 21 lines over the
 function bench's 64 codes. The run ended with SIGNOFF PASS for
-signoff/dac.toml (19 of 19 rows met, the four planted faults caught) and for
+signoff/dac.toml (20 of 20 rows met, the four planted faults caught) and for
 signoff/ladder.toml (DRC, LVS, extraction, the dnl row at five corners, the
-planted layout fault caught), in 62.9 minutes on two cores and 114.5
-core-minutes, while a second CI run used two other cores. That is over the
-project's budget of 60 minutes on two cores, which signoff/pending lists. The stretch rows (end-point INL within
-±0.75 LSB, and SFDR) are printed and gate nothing. Both are met. The
-power-down rows are the project's own.
+planted layout fault caught), in 63.0 minutes on two cores and 115.1
+core-minutes, while `make sine`, `make crossings` and `make datasheet-plots`
+ran on the other six cores. That is over the project's budget of 60 minutes
+on two cores, which signoff/pending lists. The stretch rows (end-point INL
+within ±0.75 LSB, and SFDR) are printed and gate nothing. Both are met. The
+power-down rows and offset_midscale are the project's own.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
 | DNL | ±0.8 LSB | −0.431 / +0.143 LSB | ss_cold / sf_cold, mismatch | extracted ladder, CI run | met |
-| end-point INL | ±1.5 LSB | −0.367 / +0.694 LSB | ss_hot / ff_cold, mismatch | extracted ladder, CI run | met |
-| end-point INL, stretch | ±0.75 LSB | −0.367 / +0.694 LSB | ss_hot / ff_cold, mismatch | extracted ladder, CI run | met |
-| midscale offset | ±8 mV | −6.74 / +5.90 mV | ff_cold / ff_cold, mismatch | extracted ladder, CI run | met |
+| end-point INL | ±1.5 LSB | −0.375 / +0.688 LSB | ss_hot / ff_cold, mismatch | extracted ladder, CI run | met |
+| end-point INL, stretch | ±0.75 LSB | −0.375 / +0.688 LSB | ss_hot / ff_cold, mismatch | extracted ladder, CI run | met |
+| midscale offset, the linearity sweeps' 20 seeds a corner | ±8 mV | −4.56 / +3.07 mV | ff_cold / sf_cold, mismatch | extracted ladder, CI run | met |
+| midscale offset, 40 seeds a corner (offset_midscale) | ±8 mV | −4.55 / +4.52 mV | ff_cold / sf_cold, mismatch | extracted ladder, CI run | met |
 | ladder DNL magnitude, nominal devices | ≤ 0.8 LSB | 0.172 LSB | ff_cold | extracted ladder, CI run (signoff/ladder.toml) | met |
-| full-scale settling to 0.5 LSB | ≤ 800 ns | 671 ns (rising) | ss_hot | extracted ladder, CI run | met |
-| phase margin, codes 0, 512, 1023 | ≥ 55° | 68.7° | sf_cold, code 1023 | extracted ladder, CI run | met |
-| start-up after the supply ramp | ≤ 20 µs | 0.307 µs | ss_hot | extracted ladder, CI run | met |
-| function at typical | 0 codes wrong | 0 (worst 0.230 LSB) | tt | extracted ladder, CI run | met |
-| function at every corner | 0 codes wrong | 0 (worst 0.250 LSB) | all five | extracted ladder, CI run | met |
+| full-scale settling to 0.5 LSB | ≤ 800 ns | 703 ns (rising) | ss_hot | extracted ladder, CI run | met |
+| phase margin, codes 0, 512, 1023 | ≥ 55° | 69.6° | sf_cold, code 1023 | extracted ladder, CI run | met |
+| start-up after the supply ramp | ≤ 20 µs | 0.317 µs | ss_hot | extracted ladder, CI run | met |
+| function at typical | 0 codes wrong | 0 (worst 0.225 LSB) | tt | extracted ladder, CI run | met |
+| function at every corner | 0 codes wrong | 0 (worst 0.246 LSB) | all five | extracted ladder, CI run | met |
 | power, VDD plus VREF, 1 MHz | ≤ 0.8 mW | 0.550 mW | tt | extracted ladder, CI run | met |
-| model against transistors, 64 codes | ≤ 1 LSB | 0.116 LSB | ff_cold | model against extracted ladder, CI run | met |
-| SFDR, 100 kHz full-scale sine, stretch | ≥ 66 dBc | 71.5 dBc | sf_cold | model, CI run | met |
+| model against transistors, 64 codes | ≤ 1 LSB | 0.143 LSB | ss_hot | model against extracted ladder, CI run | met |
+| SFDR, 100 kHz full-scale sine, stretch | ≥ 66 dBc | 71.4 dBc | ss_cold | model, CI run | met |
 | decoder testbench, 1424 codes, 40 pd episodes | 0 failures | 0 (2627 checks a view) | | RTL and gate netlist with the model, Icarus, CI run | met |
 | decoder outputs unknown after reset, pd low and high | 0 | 0 | | RTL and gate netlist, Icarus, CI run | met |
 | decoder setup slack, 5 % derate | ≥ 0 ns | 7.14 ns | slow Liberty | routed decoder, stock flow, CI run | met |
 | decoder hold slack, 5 % derate | ≥ 0 ns | 0.75 ns | fast Liberty | routed decoder, stock flow, CI run | met |
 | decoder routing and antenna violations | 0 | 0 | | routed decoder (101 cells), CI run | met |
 | power-down current, VDD plus VREF | ≤ 1 µA | 1.3 nA | tt | extracted ladder, CI run | met |
-| wake time to 0.5 LSB of code 0 | ≤ 5 µs | 1.304 µs | ss_cold | extracted ladder, CI run | met |
+| wake time to 0.5 LSB of code 0 | ≤ 5 µs | 1.354 µs | ss_cold | extracted ladder, CI run | met |
 
 Per corner, from the same run (the power-down current is a row at tt, and the
 same bench prints it at the other corners):
 
 | corner | settling rise / fall (ns) | phase margin at 0 / 512 / 1023 (°) | unity gain (MHz) | start-up (µs) | power (mW) | model error (LSB) | model SFDR (dBc) | power-down (nA) | wake (µs) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 507 / 498 | 78.3 / 75.3 / 71.5 | 9.4 to 10.3 | 0.209 | 0.550 | 0.100 | 73.3 | 1.3 | 1.003 |
-| ss_cold | 639 / 621 | 81.0 / 77.1 / 72.2 | 7.1 to 7.8 | 0.282 | 0.383 | 0.060 | 71.5 | 0.9 | 1.304 |
-| ss_hot | 671 / 651 | 79.9 / 75.8 / 71.3 | 6.3 to 6.9 | 0.307 | 0.383 | 0.087 | 74.5 | 2.1 | 1.299 |
-| ff_cold | 379 / 374 | 75.9 / 73.5 / 70.4 | 13.3 to 14.4 | 0.143 | 0.792 | 0.116 | 72.6 | 2.0 | 0.749 |
-| sf_cold | 503 / 486 | 77.0 / 73.1 / 68.7 | 8.8 to 9.6 | 0.209 | 0.443 | 0.100 | 71.5 | 1.0 | 1.092 |
+| tt | 528 / 518 | 82.5 / 79.9 / 76.3 | 7.8 to 8.3 | 0.215 | 0.550 | 0.091 | 73.2 | 1.3 | 1.040 |
+| ss_cold | 667 / 645 | 84.0 / 80.8 / 76.3 | 5.8 to 6.2 | 0.291 | 0.383 | 0.092 | 71.4 | 0.9 | 1.354 |
+| ss_hot | 703 / 679 | 83.9 / 80.4 / 76.1 | 5.2 to 5.6 | 0.317 | 0.383 | 0.143 | 74.2 | 2.1 | 1.344 |
+| ff_cold | 393 / 388 | 80.0 / 77.9 / 75.0 | 11.0 to 11.7 | 0.147 | 0.792 | 0.113 | 72.4 | 2.0 | 0.771 |
+| sf_cold | 518 / 507 | 76.6 / 73.6 / 69.6 | 6.9 to 7.2 | 0.214 | 0.443 | 0.081 | 74.7 | 1.0 | 1.120 |
 
-The mismatch rows' extremes moved against the run of commit fba6591 (DNL
-−0.504 to −0.431 LSB, INL +0.563 to +0.694 LSB, offset −5.43 to −6.74 mV)
-although the nominal figures moved by less than 0.01 LSB. This is expected
-where devices are added, as the power-down switches and the drivers'
-pre-drivers are, because each seed's draws then fall differently on the
-devices. It was not traced device by device.
+The offset bench solves the whole DAC at code 512 alone, one operating point
+a seed, so that its row takes twice the linearity sweeps' seeds. Over its 40
+seeds a corner the offset's σ is 1.58 to 1.66 mV and its mean lies within
+0.5 mV of zero (+0.48 mV at sf_cold, −0.01 mV at tt). The OTA's input
+offset, v(s) − v(vcm), has σ of 0.82 to 0.86 mV, which the loop's noise gain
+of 2 about vcm doubles at out.
 
 The stretch SFDR row is judged on the model. The transistor sine bench
-(`make sine`, run of 26 December 2026 on a clean clone of commit 1955734)
+(`make sine`, run of 26 December 2026 on a clean clone of commit e962ca0)
 drives dac_core and the model with the same 51 cycles in 512 updates and
 counts spurs up to 500 kHz:
 
 | corner | SFDR, transistors / model (dBc) | h2, transistors / model (dBc) | h3, transistors / model (dBc) | summing node's swing (mV) |
 |---|---|---|---|---|
-| tt | 72.0 / 73.1 | −72.0 / −73.1 | −87.4 / −90.8 | 51.0 |
-| ss_cold | 73.0 / 71.3 | −73.0 / −71.3 | −80.4 / −83.9 | 52.2 |
-| ss_hot | 74.7 / 74.2 | −77.2 / −74.2 | −78.7 / −82.3 | 55.4 |
-| ff_cold | 73.5 / 72.4 | −73.5 / −72.4 | −91.0 / −98.5 | 49.3 |
-| sf_cold | 69.9 / 71.3 | −69.9 / −71.3 | −82.9 / −86.4 | 54.1 |
+| tt | 73.2 / 73.0 | −73.2 / −73.0 | −87.7 / −90.3 | 54.3 |
+| ss_cold | 74.0 / 71.2 | −74.0 / −71.2 | −81.8 / −83.9 | 56.5 |
+| ss_hot | 74.7 / 74.0 | −75.9 / −74.0 | −79.1 / −81.9 | 59.1 |
+| ff_cold | 73.4 / 72.2 | −73.4 / −72.2 | −92.0 / −97.1 | 52.4 |
+| sf_cold | 74.8 / 74.5 | −88.5 / −74.5 | −86.3 / −98.6 | 61.4 |
 
 With the first OTA, runs outside the project put the transistors' SFDR at
 the slow corners at 55.8 to 59.4 dBc, set by the third harmonic: the summing
@@ -180,13 +184,16 @@ range, and the first stage slewed. The model, whose rising and falling time
 constants were then fitted on full-scale steps, missed the row through its
 second harmonic instead. Cf across Rf now makes each update a first-order
 step of about Rf·Cf, and the degenerated pair holds the summing node's swing
-to a quarter of its linear range or less (design notes, "Sine purity"). The
-transistors' SFDR is now set by the second harmonic at four corners, from
-rising steps whose time constant is 0.7 to 1.8 ns longer than falling ones,
-and at ss_hot by the codes' own spur at 232 kHz (−74.3 dBc for the ideal
-codes). The model follows that second
-harmonic within 3 dB at every corner. Its third harmonic lies 3.4 to 7.5 dB
-below the transistors', which signoff/pending lists.
+to about a quarter of its linear range (design notes, "Sine purity"). The
+transistors' SFDR is now set by the second harmonic at tt, ss_cold and
+ff_cold, from rising steps whose time constant is 0.5 to 1.3 ns longer than
+falling ones (the model bench's fits in the CI run), and at ss_hot and
+sf_cold by the codes' own spur at 232 kHz (−74.3 dBc for the ideal codes).
+The model's SFDR follows the transistors' within 2.8 dB at every corner and
+its second harmonic within 3 dB at four; at sf_cold the transistors' second
+harmonic is −88.5 dBc and the model's −74.5 dBc. The model's third harmonic
+lies 2.1 to 2.8 dB below the transistors' at tt, ss_cold and ss_hot, and 5.1
+and 12.3 dB below at ff_cold and sf_cold. signoff/pending lists both.
 
 Power is a row at typical only. The other corners' power is printed by the
 same function bench.
@@ -199,8 +206,8 @@ exit from 0.5 LSB about its final value, 1.4 V, the largest move from 0 V.
 In power-down the decoder's leakage from VDD is most of the current (1.1 of
 1.3 nA at tt). At ff, 1.98 V and 85 °C, printed by `make crossings`, the DAC
 draws 13.4 nA, 12.2 nA of it from VDD. The model bench measures the output's
-fall to 0 V after pd rises from code 0: its time constant is 339 ns at tt,
-424 and 438 ns at ss_cold and ss_hot, 257 ns at ff_cold and 342 ns at sf_cold,
+fall to 0 V after pd rises from code 0: its time constant is 349 ns at tt,
+437 and 451 ns at ss_cold and ss_hot, 266 ns at ff_cold and 354 ns at sf_cold,
 set by Rf and the branches against the load, Cf and the OTA's output. The
 divider's switch has 6.3 Ω at tt and at most 8.8 Ω over the five corners and
 the crossings, and moves vcm by at most 0.091 mV on the extraction (short
@@ -248,7 +255,7 @@ to build/function_tt.png:
 
 The tests build the decoder netlist and the layout, run the measurement
 scripts' tests and run `signoff run` on every configuration in signoff/, with
-JOBS set to the machine's core count (62.9 minutes on two cores in the run
+JOBS set to the machine's core count (63.0 minutes on two cores in the run
 named under Results). `.ci/run` prints the user plus system CPU of `make test`
 in core-minutes at its end, shared out by bench. The project's budget is 60
 minutes on two cores:
@@ -302,6 +309,6 @@ of the other tools is missing.
 | doc/datasheet.rst | the datasheet: pins, electrical table per corner, curves, noise, drivers, adaptation to a 1.8 V process |
 | doc/design_review.rst | faults found in the plan, with their fixes and the runs that cover them |
 | doc/design_notes.rst | design failures met while building, with cause and fix, and the crossings |
-| doc/function_tt.png | the function bench at typical, from `make main` on a clean clone of commit 1955734 |
+| doc/function_tt.png | the function bench at typical, from `make main` on a clean clone of commit e962ca0 |
 | doc/ladder_layout.png | the drawn core, from `make layout-png` |
 | doc/linearity_tt.png, doc/step_tt.png, doc/loop_tt.png, doc/spectrum_tt.png | the datasheet's curves at tt, from `make datasheet-plots` |
