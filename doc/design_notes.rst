@@ -852,9 +852,16 @@ Power-down and the new driver in CI's time
    62.8 minutes and 115.8 core-minutes. The run of commit 8a16861 took 38.0
    minutes and 69.7 core-minutes alone. The step, start-up and model benches
    did not change, yet took 1.4 to 2.2 times their earlier CPU, so the
-   machine's load accounts for much of the growth. No run on an otherwise
-   idle machine has been made, and the budget of 60 minutes stays listed in
-   signoff/pending.
+   machine's load accounts for much of the growth. With the offset bench's
+   200 operating points (2.7 to 2.8 core-minutes), the CI run of commit
+   e962ca0 took 63.0 minutes and 115.1 core-minutes while ``make sine``,
+   ``make crossings`` and ``make datasheet-plots`` used the other six cores,
+   and the run of commit 6a72081 (the same circuits and benches with these
+   documents), alone on the machine, 58.4 minutes and 106.7 core-minutes
+   (linearity 33.5, function 26.5, faults 12.9, model 9.4, start-up 5.4,
+   step 4.0, powerdown 2.7, offset 2.7). That is within the 60 minutes by
+   1.6 minutes, so the budget row left signoff/pending; a busy machine
+   still takes it over.
 
 Crossings
 ---------

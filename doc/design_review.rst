@@ -317,7 +317,9 @@ open.
        two cores ran green in 29 minutes with 54.7 core-minutes, and one of
        commit fba6591, with the OTA and model of N1 and M1, in 36.1 minutes
        with 65.0 core-minutes (function 15.0, model 6.1, faults 7.2), so the
-       budget row left signoff/pending.
+       budget row left signoff/pending. With the power-down mode and the
+       offset row, commit 6a72081 took 58.4 minutes and 106.7 core-minutes
+       alone on the machine.
    * - M1
      - The model's SFDR agreed with the transistors' within 1 dB through its
        second harmonic (−56.4 dBc at ss_hot), where the transistors' largest
