@@ -856,12 +856,15 @@ Power-down and the new driver in CI's time
    200 operating points (2.7 to 2.8 core-minutes), the CI run of commit
    e962ca0 took 63.0 minutes and 115.1 core-minutes while ``make sine``,
    ``make crossings`` and ``make datasheet-plots`` used the other six cores,
-   and the run of commit 6a72081 (the same circuits and benches with these
-   documents), alone on the machine, 58.4 minutes and 106.7 core-minutes
-   (linearity 33.5, function 26.5, faults 12.9, model 9.4, start-up 5.4,
-   step 4.0, powerdown 2.7, offset 2.7). That is within the 60 minutes by
-   1.6 minutes, so the budget row left signoff/pending; a busy machine
-   still takes it over.
+   and the runs of commits 6a72081 and 6ae0835 (the same circuits and
+   benches with these documents), each alone on the machine, 58.4 minutes
+   and 106.7 core-minutes (linearity 33.5, function 26.5, faults 12.9,
+   model 9.4, start-up 5.4, step 4.0, powerdown 2.7, offset 2.7) and 63.2
+   minutes and 115.6 core-minutes (linearity 39.3, function 25.6, faults
+   13.0, model 10.8, start-up 6.5, step 4.9, powerdown 2.8, offset 2.6).
+   The same sweeps took 17 % more CPU in one idle run than in the other, so
+   the budget of 60 minutes is not held and stays listed in
+   signoff/pending.
 
 Crossings
 ---------

@@ -318,8 +318,9 @@ open.
        commit fba6591, with the OTA and model of N1 and M1, in 36.1 minutes
        with 65.0 core-minutes (function 15.0, model 6.1, faults 7.2), so the
        budget row left signoff/pending. With the power-down mode and the
-       offset row, commit 6a72081 took 58.4 minutes and 106.7 core-minutes
-       alone on the machine.
+       offset row, two runs alone on the machine took 58.4 and 63.2 minutes
+       (commits 6a72081 and 6ae0835), and the row is back in
+       signoff/pending.
    * - M1
      - The model's SFDR agreed with the transistors' within 1 dB through its
        second harmonic (−56.4 dBc at ss_hot), where the transistors' largest

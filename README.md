@@ -117,14 +117,16 @@ signoff/dac.toml (20 of 20 rows met, the four planted faults caught) and for
 signoff/ladder.toml (DRC, LVS, extraction, the dnl row at five corners, the
 planted layout fault caught), in 63.0 minutes on two cores and 115.1
 core-minutes, while `make sine`, `make crossings` and `make datasheet-plots`
-ran on the other six cores. A second CI run, of commit 6a72081 (these
-documents on the same circuits and benches), alone on the machine, ended
-with the same verdicts in 58.4 minutes and 106.7 core-minutes, within the
-project's budget of 60 minutes on two cores by 1.6 minutes. Its figures
-differ from the first run's only within the solver's tolerance (for
-example the wake at ss_hot, 1.342 against 1.344 µs, and the model's SFDR at
-tt, 73.24 against 73.18 dBc), probably because Magic named the extracted
-ladder's net pieces differently in the two runs. The stretch rows (end-point INL
+ran on the other six cores. Two more CI runs on the same circuits and
+benches, of commits 6a72081 and 6ae0835, alone on the machine, ended with
+the same verdicts in 58.4 minutes (106.7 core-minutes) and 63.2 minutes
+(115.6 core-minutes), so the project's budget of 60 minutes on two cores is
+not held, which signoff/pending lists. The run of 6ae0835 printed every
+figure as the first run did. That of 6a72081 differs in 100 of 2101 printed
+figures, within the solver's tolerance (for example the wake at ss_hot,
+1.342 against 1.344 µs, and the model's SFDR at tt, 73.24 against
+73.18 dBc); in that run alone Magic named the extracted ladder's net pieces
+differently. The stretch rows (end-point INL
 within ±0.75 LSB, and SFDR) are printed and gate nothing. Both are met. The
 power-down rows and offset_midscale are the project's own.
 
@@ -261,8 +263,8 @@ to build/function_tt.png:
 
 The tests build the decoder netlist and the layout, run the measurement
 scripts' tests and run `signoff run` on every configuration in signoff/, with
-JOBS set to the machine's core count (58.4 minutes on two cores alone on
-the machine, in the second run named under Results). `.ci/run` prints the user plus system CPU of `make test`
+JOBS set to the machine's core count (58.4 and 63.2 minutes on two cores
+alone on the machine, in the runs named under Results). `.ci/run` prints the user plus system CPU of `make test`
 in core-minutes at its end, shared out by bench. The project's budget is 60
 minutes on two cores:
 
