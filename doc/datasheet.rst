@@ -35,7 +35,8 @@ Pins
      - ground
    * - vref
      - input
-     - 1.0 V reference, supplies the leg drivers, the ladder and the divider
+     - 1.0 V reference with at most 10 Ω of source resistance, supplies the
+       leg drivers, the ladder and the divider
    * - clk
      - input
      - update clock, 1 MHz, the code is registered on the rising edge
@@ -80,6 +81,11 @@ Operating conditions
      - 1.0
      -
      - V
+   * - reference source resistance
+     -
+     -
+     - 10
+     - Ω
    * - update clock, clk
      -
      - 1
@@ -93,10 +99,16 @@ Operating conditions
 
 The code must change on the falling edge of clk, half a period away from the
 register's sampling edge. Every bench feeds VREF through 10 Ω and every digital
-input through 1 kΩ. The load in the step, loop, startup, function and noise
-benches is a 75.5 by 75.5 µm MIM capacitor (sky130_fd_pr__cap_mim_m3_1), which
-follows the capacitance corner, so that it is at least 10 pF at every corner:
-10.2 pF at low capacitance, 11.4 pF at nominal and 12.8 pF at high.
+input through 1 kΩ. The current that the legs draw from VREF changes with the
+code, so the drop across the reference's source resistance bows the transfer
+and adds to the INL. At the seven corners of ``make crossings`` with nominal
+devices (run on a clean clone of commit e962ca0, inl_bow bench), the largest
+INL is 0.19 to 0.28 LSB with the benches' 10 Ω and 0.08 to 0.15 LSB with 1 mΩ,
+so about half of it comes from that drop. The load in the step, loop, startup,
+function and noise benches is a 75.5 by 75.5 µm MIM capacitor
+(sky130_fd_pr__cap_mim_m3_1), which follows the capacitance corner, so that it
+is at least 10 pF at every corner: 10.2 pF at low capacitance, 11.4 pF at
+nominal and 12.8 pF at high.
 
 Electrical characteristics
 --------------------------
@@ -269,7 +281,8 @@ driven by the register's 21 lines over the function bench's 64 codes.
      - 0
      - 0
      - extracted
-   * - power, VDD and VREF, 1 MHz clock (mW)
+   * - power, VDD and VREF, 1 MHz clock, mean over the function bench's 64
+       codes (mW)
      - ≤ 0.8 at tt
      - 0.550
      - (0.383)
@@ -358,15 +371,17 @@ driven by the register's 21 lines over the function bench's 64 codes.
      - 1.120
      - extracted
 
-The largest deviation from the end-point line in the function bench was
-0.225 LSB at tt and 0.246 LSB over all five corners. The transistor sine
-bench has no row and runs outside CI; its figures are from ``make sine``, run
-of 26 December 2026 on a clean clone of commit e962ca0 (see "Spectrum of a
-full-scale sine"). The power-down rows and the 40-seed offset row are the
-project's own, beyond the specification. Power is a row at tt only,
-and the figures in parentheses are printed by the same function bench at the
-other corners, as the power-down current is by the powerdown bench. The decoder rows run once, because logic simulation has no
-analog corner and the flow times its own slow and fast corners.
+The largest deviation from the end-point line in the function bench was 0.225
+LSB at tt and 0.246 LSB over all five corners. The transistor sine bench has no
+row and runs outside CI; its figures are from ``make sine``, run of 26 December
+2026 on a clean clone of commit e962ca0 (see "Spectrum of a full-scale sine").
+The power-down rows and the 40-seed offset row are the project's own, beyond
+the specification. Power is a row at tt only, and the figures in parentheses
+are printed by the same function bench at the other corners, as the power-down
+current is by the powerdown bench. A held code 0 draws more than the 64 codes'
+mean, because the OTA's output stage then sources the most current, into Rf at
+1.4 V. The decoder rows run once, because logic simulation has no analog corner
+and the flow times its own slow and fast corners.
 
 Curves
 ------
@@ -386,11 +401,12 @@ schematic OTA and bias.
 
 .. figure:: step_tt.png
 
-   Full-scale step into the MIM load, code 0 to 1023 at 200 ns and back at
-   2.2 µs, extracted, tt (``signoff sim signoff/dac.toml step --corner tt``).
-   The output settles to 0.5 LSB in 518 ns falling and 528 ns rising, and
-   its fastest rate is 5.6 V/µs falling and 5.4 V/µs rising. With Cf across
-   Rf the step is close to first order, with a time constant of about 86 ns.
+   Full-scale step into the MIM load, code 0 to 1023 at 200 ns and back at 2.2
+   µs, extracted, tt (``signoff sim signoff/dac.toml step --corner tt``). The
+   output settles to 0.5 LSB in 518 ns falling and 528 ns rising, and its mean
+   rate from 10 to 90 % of the swing is 5.6 V/µs falling and 5.4 V/µs rising.
+   With Cf across Rf the step is close to first order, with a time constant of
+   about 86 ns.
 
 .. figure:: loop_tt.png
 
@@ -732,7 +748,7 @@ each figure of the reference design.
    * - power
      - 73.4 mW for one DAC running, simulated (section II-C.5, Power
        Dissipation)
-     - 0.550 mW at tt
+     - 0.550 mW at tt, mean over 64 codes
    * - resistor layout
      - each R-2R pair in common centroid, the thermometer resistors matched
        together (section II-B.1, Resistor Network)
@@ -801,9 +817,9 @@ Amplifier and load
    The reference drives 50 pF in parallel with 500 Ω off chip through a
    push-pull buffer. The load here is 10 pF on chip with no resistive part, so
    a class-A nfet sink serves as the output stage, and the whole DAC draws
-   0.550 mW at tt. The sink, 17.5 times the bias, is sized for the
-   falling slew into the load, Cc and Cf, and for the 30 µA that Rf feeds
-   into the output at code 1023.
+   0.550 mW at tt over the function bench's codes. The sink, 17.5 times the
+   bias, is sized for the falling slew into the load, Cc and Cf, and for the
+   30 µA that Rf feeds into the output at code 1023.
 
 Retimed decoder
    The reference's decoder is static logic, and its measured ramp shows small

@@ -39,7 +39,7 @@ their schematic and gate netlists.
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
-| vref | input | 1.0 V reference, supplies the leg drivers, the ladder and the divider |
+| vref | input | 1.0 V reference with at most 10 Ω of source resistance, supplies the leg drivers, the ladder and the divider |
 | clk | input | update clock, 1 MHz, code is registered on the rising edge |
 | rst_n | input | asynchronous reset, active low, sets code 512 (0.9 V) |
 | pd | input | asynchronous power-down, active high, VDD level, over rst_n; out rests at 0 V |
@@ -143,7 +143,7 @@ power-down rows and offset_midscale are the project's own.
 | start-up after the supply ramp | ≤ 20 µs | 0.317 µs | ss_hot | extracted ladder, CI run | met |
 | function at typical | 0 codes wrong | 0 (worst 0.225 LSB) | tt | extracted ladder, CI run | met |
 | function at every corner | 0 codes wrong | 0 (worst 0.246 LSB) | all five | extracted ladder, CI run | met |
-| power, VDD plus VREF, 1 MHz | ≤ 0.8 mW | 0.550 mW | tt | extracted ladder, CI run | met |
+| power, VDD plus VREF, 1 MHz, mean over the function bench's 64 codes | ≤ 0.8 mW | 0.550 mW | tt | extracted ladder, CI run | met |
 | model against transistors, 64 codes | ≤ 1 LSB | 0.143 LSB | ss_hot | model against extracted ladder, CI run | met |
 | SFDR, 100 kHz full-scale sine, stretch | ≥ 66 dBc | 71.4 dBc | ss_cold | model, CI run | met |
 | decoder testbench, 1424 codes, 40 pd episodes | 0 failures | 0 (2627 checks a view) | | RTL and gate netlist with the model, Icarus, CI run | met |
@@ -204,7 +204,8 @@ lies 2.1 to 2.8 dB below the transistors' at tt, ss_cold and ss_hot, and 5.1
 and 12.3 dB below at ff_cold and sf_cold. signoff/pending lists both.
 
 Power is a row at typical only. The other corners' power is printed by the
-same function bench.
+same function bench. A held code 0 draws more than the 64 codes' mean, because
+the OTA's output stage then sources the most current, into Rf at 1.4 V.
 
 The powerdown bench runs the whole DAC with its decoder. pd is high from the
 start with the clock held and code 0 applied, and the current from VDD and
