@@ -102,10 +102,10 @@ register's sampling edge. Every bench feeds VREF through 10 Ω and every digital
 input through 1 kΩ. The current that the legs draw from VREF changes with the
 code, so the drop across the reference's source resistance bows the transfer
 and adds to the INL. At the seven corners of ``make crossings`` with nominal
-devices (run on a clean clone of commit e962ca0, inl_bow bench), the largest
-INL is 0.19 to 0.28 LSB with the benches' 10 Ω and 0.08 to 0.15 LSB with 1 mΩ,
-so about half of it comes from that drop. The load in the step, loop, startup,
-function and noise benches is a 75.5 by 75.5 µm MIM capacitor
+devices (extracted, inl_bow bench, run on a clean clone of commit e962ca0), the
+largest INL is 0.19 to 0.28 LSB with the benches' 10 Ω and 0.08 to 0.15 LSB
+with 1 mΩ, so about half of it comes from that drop. The load in the step,
+loop, startup, function and noise benches is a 75.5 by 75.5 µm MIM capacitor
 (sky130_fd_pr__cap_mim_m3_1), which follows the capacitance corner, so that it
 is at least 10 pF at every corner: 10.2 pF at low capacitance, 11.4 pF at
 nominal and 12.8 pF at high.

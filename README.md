@@ -117,10 +117,11 @@ signoff/dac.toml (20 of 20 rows met, the four planted faults caught) and for
 signoff/ladder.toml (DRC, LVS, extraction, the dnl row at five corners, the
 planted layout fault caught), in 63.0 minutes on two cores and 115.1
 core-minutes, while `make sine`, `make crossings` and `make datasheet-plots`
-ran on the other six cores. Two more CI runs on the same circuits and
-benches, of commits 6a72081 and 6ae0835, alone on the machine, ended with
-the same verdicts in 58.4 minutes (106.7 core-minutes) and 63.2 minutes
-(115.6 core-minutes), so the project's budget of 60 minutes on two cores is
+ran on the other six cores. Four more CI runs on the same circuits and
+benches, of commits 6a72081, 6ae0835, 984b9d2 and 267ade8, alone on the
+machine, ended with the same verdicts in 58.4 minutes (106.7 core-minutes),
+63.2 minutes (115.6), 61.8 minutes (113.5) and 69.5 minutes (126.5), so the
+project's budget of 60 minutes on two cores is
 not held, which signoff/pending lists. The run of 6ae0835 printed every
 figure as the first run did. That of 6a72081 differs in 100 of 2101 printed
 figures, within the solver's tolerance (for example the wake at ss_hot,
@@ -264,9 +265,10 @@ to build/function_tt.png:
 
 The tests build the decoder netlist and the layout, run the measurement
 scripts' tests and run `signoff run` on every configuration in signoff/, with
-JOBS set to the machine's core count (58.4 and 63.2 minutes on two cores
-alone on the machine, in the runs named under Results). `.ci/run` prints the user plus system CPU of `make test`
-in core-minutes at its end, shared out by bench. The project's budget is 60
+JOBS set to the machine's core count (58.4 to 69.5 minutes on two cores
+alone on the machine, in the runs named under Results). `.ci/run` prints the
+user plus system CPU of `make test` in core-minutes at its end, shared out by
+bench. The project's budget is 60
 minutes on two cores:
 
     make test
